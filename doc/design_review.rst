@@ -1,0 +1,108 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it.
+Each finding below is kept with its severity, the fix taken and the run that
+covers it. A second set of cases (C1 to C4) was raised later against the plan
+and the specification; nothing had been simulated for them when they were
+raised.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - Signal-side switches near 0.9 V are 50 to 65 mV below threshold at
+       ss_cold and 1.7 V, so a standard transmission gate settles 1 pF too
+       slowly.
+     - breaks dc_mean_code, model_agreement at ss_cold
+     - Every signal-side switch is an lvt transmission gate (4/8 um, L 0.35
+       um on the input). The input switch is not bootstrapped; the sweep
+       decides whether it must be.
+     - input_switch_tau in signoff/review.toml (benches/switch_ron.sp, 0.5 to
+       1.3 V at ss_cold, 2.4 ns worst); mod at ss_cold
+   * - R2
+     - Constant-gm bias makes gm follow 1/R, slowest at ss_hot, while the
+       crossover rises faster than the folding pole at ff_hot.
+     - breaks integrator_settling at ss_hot, thins pm_smallest_load
+     - The first OTA is sized for 2 mS at ss_hot; supply budget rebooked.
+     - settle at ss_hot, stab at ff_hot, mod_hi supply current
+   * - R3
+     - The smallest C_L/beta is each OTA's hold phase, not the DC setting.
+     - breaks pm_smallest_load
+     - stab measures both OTAs in both phases.
+     - stab (both phases, both OTAs, differential); the common-mode loop
+       is pending because it closes inside the OTA cell
+   * - R4
+     - A folding pole at 1.7 times the crossover gives under 60 degrees.
+     - breaks pm_smallest_load
+     - Folding pole at least 3 times the crossover at ff_hot, switch poles 10
+       times.
+     - stab at ff_hot
+   * - R5
+     - Finite OTA gain moves the ring at setting 15 by most of the row.
+     - breaks resonance_high at a hard scaling
+     - 70 dB OTA gain at every corner, c1 = 98/91, finite gain in the model.
+     - res_hi at every corner; DC gain printed by stab
+   * - R6
+     - The kT/C row fails once the g bank reaches 3.3 pF.
+     - breaks ktc_margin
+     - The coefficient script keeps C_g at or under 1.1 pF (1.08 pF at most
+       in the table, 11 fF unit, 7 bits).
+     - model/coefficients.py table; model ktc_margin (not built yet)
+   * - R7
+     - Wake-up releases the loop before the bias is due, with floating CMFB
+       nodes.
+     - degrades wake_normal margin
+     - Bias within 2% by 0.6 us; the clock phases run during the core reset
+       so the CMFB is refreshed; reset switches hold every integrator and
+       summing node; every loop bench starts from en rising.
+     - wake (prints t_release_ns beside t_bias_ns); pd
+   * - R8
+     - No core reset for code and mode changes.
+     - degrades margin, trim sequence unbuildable
+     - rst pin, ORed with the wake-up reset in clkgen and released at a
+       rising clk edge.
+     - a bench changing codes under rst (not built yet, pending)
+   * - R9
+     - Calibration feedback one cycle late; the DC-setting RMS is fragile.
+     - breaks trim rows and model_agreement by chance
+     - The single-bit DAC uses the DAC's timing (reset in phase 1, q3 in
+       phase 2). The DC setting's pole placement sweep is model work.
+     - mod's rms_err_pct; trim and the calibration run (not built yet)
+   * - C1
+     - No transistor run covers calibration mode, so a reversed q3 would pass
+       every row.
+     - breaks the trim in silicon
+     - Still open: a whole-modulator calibration run with both end codes at
+       every corner is listed in signoff/pending.
+     - pending (cal_transistors)
+   * - C2
+     - The trim table can't be read out or reloaded, and a retune through rst
+       could clear it.
+     - breaks the trim in the field
+     - Not built yet: the logic is later work. The rule (a table read and
+       write port, a reset of its own, rst and en never clear the table, a
+       retune case in seq) is listed with the logic in signoff/pending.
+     - pending (logic)
+   * - C3
+     - wake_normal passes with the core still held in reset.
+     - hides a late release
+     - Fixed: wake.faults counts every cycle after 1 us with the core reset
+       high, and every cycle if the codes do not follow the input; en rises
+       0.5 ns after a rising clk edge.
+     - wake
+   * - C4
+     - The phase of clk is undefined, so the logic could capture q while it
+       changes.
+     - mixed codes into the table
+     - Fixed for the circuit: phase 1 is clk high, the comparators decide as
+       clk falls and q holds until the next falling edge, so q is captured on
+       the rising edge. The datasheet gives q's timing about that edge; the
+       flow constraints come with the logic.
+     - mod (codes sampled in phase 2); datasheet port table

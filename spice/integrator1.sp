@@ -1,0 +1,23 @@
+* First integrator: input branch, g bank, DAC and the first OTA
+
+.subckt integrator1 vdd vss inp inn x2p x2n outp outn vcm vcmi vrefp vrefn vrefpc vrefnc vrefpl vrefnl ib en
++ ph1 ph2 ph1d ph1db ph2d ph2db rstc rstcb cal q0 q1 q2 q3 q4 q5 q6 k0 k1 k2 k3 k4 k5 k6 g0 g1 g2 g3 g4 g5 g6
+xota vdd vss vgn vgp outp outn vcm ib en rstc ph1 ph2 ota
+xin vdd vss inp inn vcm vcmi vrefpl vrefnl vgp vgn outp outn ph1 ph2 ph1d ph1db ph2d ph2db rstc rstcb cal q3 inbranch
+
+* The g bank samples x2 crossed, so it subtracts g x2.
+xbank vdd vss x2n x2p vcm vcmi vgp vgn ph1 ph2 ph1d ph1db ph2d ph2db g0 g1 g2 g3 g4 g5 g6 bank_g
+xdac vdd vss vgp vgn vrefp vrefn vrefpc vrefnc vcmi ph1 ph2 ph1d ph1db ph2d ph2db cal
++ q0 q1 q2 q3 q4 q5 q6 k0 k1 k2 k3 k4 k5 k6 dac
+
+* WIRE LOADS
+* Virtual grounds: top-plate vias and the switches' routing, about 40 fF a side.
+xwgp vgp vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+xwgn vgn vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+* Outputs: routing to the c bank and the summer, about 60 fF a side.
+xwop outp vss sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+xwon outn vss sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+* Bottom plates of the g bank, which x2 drives: 5% of 1.4 pF plus routing, about 90 fF a side.
+xwxp x2p vss sky130_fd_pr__cap_mim_m3_1 w=6.6 l=6.6
+xwxn x2n vss sky130_fd_pr__cap_mim_m3_1 w=6.6 l=6.6
+.ends

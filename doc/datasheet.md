@@ -1,0 +1,42 @@
+# nepsdm datasheet
+
+nepsdm converts an IF signal of ±0.4 V differential full scale into a 3-bit thermometer code at fs = 10 MHz. The noise-transfer zeros sit at the programmed centre frequency f_c = k fs/60 (k = 0 to 15), and the band of interest is fs/128 = 78 kHz wide around it. The signal transfer function is flat because the input is fed forward to the quantizer.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.8 V (1.7 to 1.9 V) |
+| inp, inn | in | input, ±0.4 V differential full scale about vcm |
+| vcm | reference | signal common mode, 0.9 V |
+| vcmi | reference | top-plate common mode, 0.45 V |
+| vrefp, vrefn | reference | DAC and ladder references, 1.3 V and 0.5 V |
+| vrefpc, vrefnc | reference | reduced DAC references in calibration (the testbenches use 1.1 V and 0.7 V) |
+| vrefpl, vrefnl | reference | single-bit DAC references in calibration (1.3 V and 0.5 V in the testbenches) |
+| clk | in | 10 MHz sampling clock; phase 1 is clk high, phase 2 is clk low |
+| en | in | 1 operates, 0 powers down |
+| rst | in | 1 resets the core; codes and cal change only while it is high |
+| cal | in | calibration mode |
+| calcode[6:0] | in | forced DAC thermometer code in calibration (k0 to k6 in the netlist) |
+| g[6:0], c[2:0], a2[4:0], a2neg | in | bank codes, listed for each setting in doc/settings.md |
+| q[6:0] | out | thermometer code, q[3] is the sign bit |
+
+The g bank has seven bits. The architecture allowed seven or eight, and seven place every setting within 0.0005 fs of k fs/60 (doc/settings.md), so there is no g[7].
+
+## Timing
+
+The comparators decide as clk falls, at the end of phase 1. q[6:0] changes within 3 ns of the falling clk edge and then holds until the next falling edge, so the logic captures it on the rising edge of clk. The setup time of q to that rising edge is therefore at least 45 ns and its hold time at least 50 ns at 10 MHz.
+
+After en rises, the core is held in reset for 8 rising clk edges and released at the start of phase 1. With en rising just after a rising edge, the release comes 0.8 us after en. rst asserts the core reset at once and releases it at the next rising clk edge.
+
+## Bank codes
+
+The codes of the 16 settings are in doc/settings.md, written by model/coefficients.py. Each code selects a nominal ratio: g = code/91, c = code/3, a2 = code/20 with the sign of a2neg. Every ratio-setting capacitor is built from the same 2.2 by 2.2 um MIM unit, so the ratios hold at every capacitor corner.
+
+## Results
+
+DATASHEET_RESULTS
+
+## Calibration
+
+Calibration mode is built into the circuit (the input branch becomes a single-bit DAC on vrefpl and vrefnl driven by q[3], the multi-bit DAC takes calcode on vrefpc and vrefnc, and the feed-forward samples vcm). It has not yet been simulated on transistors, and the sequencer that runs the trim is not built yet, so no tester procedure is given here.
