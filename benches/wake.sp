@@ -5,6 +5,10 @@ nepsdm wake-up from enable, DC setting, +0.25 FS
 .include ../spice/quantizer.sp
 .include settings.sp
 
+* Gear integration: with trapezoidal steps of 0.5 to 1 ns the comparators'
+* regeneration is integrated coarsely and gives bubble codes.
+.option method=gear
+
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
 vvcm vcm0 0 0.9

@@ -22,12 +22,5 @@ for k in range(bits):
         s.nsw(f"top{k}{side}", f"vg{side}", f"ph1_{k}", W=w, comment="top plate to virtual ground")
 
 # integrating capacitor and reset
-for side in "pn":
-    s.units(f"vg{side}", f"out{side}", 42, comment="C_i2, 42 units")
-    s.nsw(f"vg{side}", "vcmi", "rstc", W=1, comment="reset virtual ground")
-    s.tg(f"out{side}", "vcm", "rstc", "rstcb", wn=1, wp=2, comment="reset output to vcm")
-# Differential shorts hold the integrator at exactly zero in reset, because
-# the OTA keeps its gain there and would fight the reset switches alone.
-s.nsw("vgp", "vgn", "rstc", W=1, comment="virtual grounds shorted in reset")
-s.tg("outp", "outn", "rstc", "rstcb", wn=1, wp=2, comment="outputs shorted in reset")
+s.integrating_caps(42, "C_i2, 42 units")
 s.write("bank_c")

@@ -31,12 +31,5 @@ for side, other in (("p", "n"), ("n", "p")):
     s.nsw(f"top{side}", f"vg{side}", "ph2", W=2, comment="top plate to virtual ground")
 
 # integrating capacitor and reset
-for side in "pn":
-    s.units(f"vg{side}", f"out{side}", 91, comment="C_i1, 91 units: c1 = 98/91")
-    s.nsw(f"vg{side}", "vcmi", "rstc", W=1, comment="reset virtual ground")
-    s.tg(f"out{side}", "vcm", "rstc", "rstcb", wn=1, wp=2, comment="reset output to vcm")
-# Differential shorts hold the integrator at exactly zero in reset, because
-# the OTA keeps its gain there and would fight the reset switches alone.
-s.nsw("vgp", "vgn", "rstc", W=1, comment="virtual grounds shorted in reset")
-s.tg("outp", "outn", "rstc", "rstcb", wn=1, wp=2, comment="outputs shorted in reset")
+s.integrating_caps(91, "C_i1, 91 units: c1 = 98/91")
 s.write("inbranch")

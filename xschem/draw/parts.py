@@ -46,3 +46,14 @@ class Cell(Sch):
         """Gated clock: the clock passes a transmission gate while enable is high, and is pulled low otherwise."""
         self.tg(clock, out, enable, enableb, wn=0.42, wp=0.84, L=0.15, lvt=False, comment=comment)
         self.nfet(self.name("M"), d=out, g=enableb, s="vss", b="vss", W=0.42)
+
+    def integrating_caps(self, units, comment):
+        """Integrating capacitors from each virtual ground to its output, with the core reset."""
+        for side in "pn":
+            self.units(f"vg{side}", f"out{side}", units, comment=comment)
+            self.nsw(f"vg{side}", "vcmi", "rstc", W=1, comment="reset virtual ground")
+            self.tg(f"out{side}", "vcm", "rstc", "rstcb", wn=1, wp=2, comment="reset output to vcm")
+        # Differential shorts hold the integrator at exactly zero in reset, because
+        # the OTA keeps its gain there and would fight the reset switches alone.
+        self.nsw("vgp", "vgn", "rstc", W=1, comment="virtual grounds shorted in reset")
+        self.tg("outp", "outn", "rstc", "rstcb", wn=1, wp=2, comment="outputs shorted in reset")

@@ -18,7 +18,7 @@ The first whole-modulator run at tt held the right mean code but let x2 run to 1
 
 ## Bubble codes from coarse time steps
 
-With the ladder at 7 mV steps, a ramp through the summer gave bubble codes such as 1100110 at a 0.5 ns trapezoidal step, and none at 0.25 ns or with Gear integration at 0.5 ns. The regeneration of the latches was being integrated too coarsely. Every sign-off simulation now uses method=gear.
+With the ladder at 7 mV steps, a ramp through the summer gave bubble codes such as 1100110 at a 0.5 ns trapezoidal step, and none at 0.25 ns or with Gear integration at 0.5 ns. The regeneration of the latches was being integrated too coarsely. Every testbench that runs the comparators now uses method=gear.
 
 ## Comparators decided on a summing node that was already being reset
 
