@@ -35,7 +35,7 @@ The codes of the 16 settings are in doc/settings.md, written by model/coefficien
 
 ## Results
 
-DATASHEET_RESULTS
+The measured figures, with the run that made each, are in the results table of the README. They come from the schematic. Supply currents are taken from vdd alone; the references and the input come from the testbench (50 ohm references, 100 ohm input sources), and the ladder draws about 11 uA from vrefp.
 
 ## Calibration
 
