@@ -23,11 +23,11 @@ Every figure below comes from the schematic netlists (xschem netlists with junct
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
-| integrator1_swing, DC setting, +0.25 FS (V) | ≤ 0.5 | 0.192 | SSC_S1 | 0.252 | 0.127 | MOD_STATUS |
-| integrator2_swing (V) | ≤ 0.5 | 0.062 | SSC_S2 | 0.070 | 0.051 | MOD_STATUS |
-| no_overload (cycles) | 0 | 0 | SSC_OV | 0 | 0 | MOD_STATUS |
-| dc_mean_code (FS) | ≤ 0.01 | 0.0005 | SSC_ME | 0.0005 | 0.0005 | MOD_STATUS |
-| model_agreement (%) | ≤ 10 | 48.7 | SSC_RMS | 63.9 | 37.0 | pending |
+| integrator1_swing, DC setting, +0.25 FS (V) | ≤ 0.5 | 0.192 | 0.254 | 0.252 | 0.127 | met |
+| integrator2_swing (V) | ≤ 0.5 | 0.062 | 0.065 | 0.070 | 0.051 | met |
+| no_overload (cycles) | 0 | 0 | 0 | 0 | 0 | met |
+| dc_mean_code (FS) | ≤ 0.01 | 0.0005 | 0.0005 | 0.0005 | 0.0005 | met |
+| model_agreement (%) | ≤ 10 | 48.7 | 52.5 | 63.9 | 37.0 | pending |
 | hi_setting_tone (FS) | ≤ 0.01 | 0.0011 | | | | met |
 | supply_current (mA) | ≤ 1.6 | 1.33 | | | | met |
 | resonance_low, setting 1 (% fs) | ≤ 0.1 | 0.0013 | 0.0023 | 0.0024 | 0.0018 | met |
