@@ -25,7 +25,7 @@ The g bank has seven bits. The architecture allowed seven or eight, and seven pl
 
 ## Timing
 
-The comparators are clocked as phase 1 ends, about 1 ns after clk falls, and the summer's bottom plates stay on the integrators until about 2.5 ns after clk falls, so the decision is made on a held summing node. q[6:0] changes about 2.2 ns after the falling clk edge (tt, schematic, wake testbench) and then holds until the next falling edge, so the logic captures it on the rising edge of clk. At 10 MHz that leaves q a setup time of about 47 ns and a hold time of about 52 ns about the rising edge. The slow corners have not been measured for this figure yet.
+The comparators are clocked as phase 1 ends, and the summer's bottom plates stay on the integrators until ph1d falls, about 2 ns after ph1 (clock generator testbench at tt), so the decision is made on a held summing node. q[6:0] then holds until the next falling clk edge, so the logic captures it on the rising edge of clk. In a debugging run of the whole modulator at tt (schematic), q changed about 2.2 ns after the falling clk edge. That run used an earlier clock generator whose ph1d fell 0.65 ns after ph1, so the figure is an estimate for the present circuit. It gives q a setup time of about 47 ns and a hold time of about 52 ns about the rising edge at 10 MHz. q's timing has not been measured by a sign-off testbench, nor at the slow corners.
 
 After en rises, the core is held in reset for 8 rising clk edges and released at the start of phase 1. With en rising just after a rising edge, the release comes 0.8 us after en. rst asserts the core reset at once and releases it at the next rising clk edge.
 
