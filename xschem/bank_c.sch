@@ -76,7 +76,7 @@ C {lab_pin.sym} 2260 200 0 0 {name=l34 sig_type=std_logic lab=c0}
 C {lab_pin.sym} 2300 230 2 0 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2300 200 2 0 {name=l36 sig_type=std_logic lab=vss}
 T {bit 0 enable} 2220 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2540 200 0 0 {name=M10 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2540 200 0 0 {name=M10 W=0.84 L=0.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2560 230 2 0 {name=l37 sig_type=std_logic lab=c0b}
 C {lab_pin.sym} 2520 200 0 0 {name=l38 sig_type=std_logic lab=c0}
 C {lab_pin.sym} 2560 170 2 0 {name=l39 sig_type=std_logic lab=vdd}
@@ -151,7 +151,7 @@ C {lab_pin.sym} 700 600 0 0 {name=l86 sig_type=std_logic lab=c1}
 C {lab_pin.sym} 740 630 2 0 {name=l87 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 600 2 0 {name=l88 sig_type=std_logic lab=vss}
 T {bit 1 enable} 660 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 980 600 0 0 {name=M24 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 980 600 0 0 {name=M24 W=0.84 L=0.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1000 630 2 0 {name=l89 sig_type=std_logic lab=c1b}
 C {lab_pin.sym} 960 600 0 0 {name=l90 sig_type=std_logic lab=c1}
 C {lab_pin.sym} 1000 570 2 0 {name=l91 sig_type=std_logic lab=vdd}
@@ -226,7 +226,7 @@ C {lab_pin.sym} 1740 800 0 0 {name=l138 sig_type=std_logic lab=c2}
 C {lab_pin.sym} 1780 830 2 0 {name=l139 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1780 800 2 0 {name=l140 sig_type=std_logic lab=vss}
 T {bit 2 enable} 1700 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2020 800 0 0 {name=M38 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2020 800 0 0 {name=M38 W=0.84 L=0.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2040 830 2 0 {name=l141 sig_type=std_logic lab=c2b}
 C {lab_pin.sym} 2000 800 0 0 {name=l142 sig_type=std_logic lab=c2}
 C {lab_pin.sym} 2040 770 2 0 {name=l143 sig_type=std_logic lab=vdd}

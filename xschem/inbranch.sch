@@ -33,18 +33,18 @@ C {lab_pin.sym} 180 200 0 0 {name=l2 sig_type=std_logic lab=cal}
 C {lab_pin.sym} 220 230 2 0 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 200 2 0 {name=l4 sig_type=std_logic lab=vss}
 T {calibration decode} 140 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 460 200 0 0 {name=M2 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 460 200 0 0 {name=M2 W=0.84 L=0.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 230 2 0 {name=l5 sig_type=std_logic lab=calb}
 C {lab_pin.sym} 440 200 0 0 {name=l6 sig_type=std_logic lab=cal}
 C {lab_pin.sym} 480 170 2 0 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 480 200 2 0 {name=l8 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 720 200 0 0 {name=M3 W=1.68 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 720 200 0 0 {name=M3 W=1.68 L=0.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 230 2 0 {name=l9 sig_type=std_logic lab=sin_p}
 C {lab_pin.sym} 700 200 0 0 {name=l10 sig_type=std_logic lab=ph1db}
 C {lab_pin.sym} 740 170 2 0 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 740 200 2 0 {name=l12 sig_type=std_logic lab=vdd}
 T {input sampled in phase 1, normal mode} 660 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 980 200 0 0 {name=M4 W=1.68 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 980 200 0 0 {name=M4 W=1.68 L=0.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1000 230 2 0 {name=l13 sig_type=std_logic lab=sin}
 C {lab_pin.sym} 960 200 0 0 {name=l14 sig_type=std_logic lab=cal}
 C {lab_pin.sym} 1000 170 2 0 {name=l15 sig_type=std_logic lab=sin_p}
@@ -64,7 +64,7 @@ C {lab_pin.sym} 1780 170 2 0 {name=l25 sig_type=std_logic lab=sinb}
 C {lab_pin.sym} 1740 200 0 0 {name=l26 sig_type=std_logic lab=sin}
 C {lab_pin.sym} 1780 230 2 0 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1780 200 2 0 {name=l28 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2020 200 0 0 {name=M8 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2020 200 0 0 {name=M8 W=0.84 L=0.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2040 230 2 0 {name=l29 sig_type=std_logic lab=sinb}
 C {lab_pin.sym} 2000 200 0 0 {name=l30 sig_type=std_logic lab=sin}
 C {lab_pin.sym} 2040 170 2 0 {name=l31 sig_type=std_logic lab=vdd}
@@ -110,13 +110,13 @@ C {lab_pin.sym} 1520 430 2 0 {name=l61 sig_type=std_logic lab=ph1db}
 C {lab_pin.sym} 1480 400 0 0 {name=l62 sig_type=std_logic lab=calb}
 C {lab_pin.sym} 1520 370 2 0 {name=l63 sig_type=std_logic lab=scmb}
 C {lab_pin.sym} 1520 400 2 0 {name=l64 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1760 400 0 0 {name=M17 W=1.68 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1760 400 0 0 {name=M17 W=1.68 L=0.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 430 2 0 {name=l65 sig_type=std_logic lab=scal_p}
 C {lab_pin.sym} 1740 400 0 0 {name=l66 sig_type=std_logic lab=ph2db}
 C {lab_pin.sym} 1780 370 2 0 {name=l67 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1780 400 2 0 {name=l68 sig_type=std_logic lab=vdd}
 T {single-bit DAC drives in phase 2} 1700 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2020 400 0 0 {name=M18 W=1.68 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2020 400 0 0 {name=M18 W=1.68 L=0.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2040 430 2 0 {name=l69 sig_type=std_logic lab=scal}
 C {lab_pin.sym} 2000 400 0 0 {name=l70 sig_type=std_logic lab=calb}
 C {lab_pin.sym} 2040 370 2 0 {name=l71 sig_type=std_logic lab=scal_p}
@@ -136,7 +136,7 @@ C {lab_pin.sym} 220 570 2 0 {name=l81 sig_type=std_logic lab=q3b}
 C {lab_pin.sym} 180 600 0 0 {name=l82 sig_type=std_logic lab=q3}
 C {lab_pin.sym} 220 630 2 0 {name=l83 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 600 2 0 {name=l84 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 460 600 0 0 {name=M22 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 460 600 0 0 {name=M22 W=0.84 L=0.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 630 2 0 {name=l85 sig_type=std_logic lab=q3b}
 C {lab_pin.sym} 440 600 0 0 {name=l86 sig_type=std_logic lab=q3}
 C {lab_pin.sym} 480 570 2 0 {name=l87 sig_type=std_logic lab=vdd}
@@ -152,12 +152,12 @@ C {lab_pin.sym} 1000 570 2 0 {name=l93 sig_type=std_logic lab=supb_n}
 C {lab_pin.sym} 960 600 0 0 {name=l94 sig_type=std_logic lab=q3}
 C {lab_pin.sym} 1000 630 2 0 {name=l95 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1000 600 2 0 {name=l96 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 600 0 0 {name=M25 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 600 0 0 {name=M25 W=0.84 L=0.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 630 2 0 {name=l97 sig_type=std_logic lab=supb}
 C {lab_pin.sym} 1220 600 0 0 {name=l98 sig_type=std_logic lab=scal}
 C {lab_pin.sym} 1260 570 2 0 {name=l99 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1260 600 2 0 {name=l100 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 600 0 0 {name=M26 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 600 0 0 {name=M26 W=0.84 L=0.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 630 2 0 {name=l101 sig_type=std_logic lab=supb}
 C {lab_pin.sym} 1480 600 0 0 {name=l102 sig_type=std_logic lab=q3}
 C {lab_pin.sym} 1520 570 2 0 {name=l103 sig_type=std_logic lab=vdd}
@@ -167,7 +167,7 @@ C {lab_pin.sym} 1780 570 2 0 {name=l105 sig_type=std_logic lab=sup}
 C {lab_pin.sym} 1740 600 0 0 {name=l106 sig_type=std_logic lab=supb}
 C {lab_pin.sym} 1780 630 2 0 {name=l107 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1780 600 2 0 {name=l108 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2020 600 0 0 {name=M28 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2020 600 0 0 {name=M28 W=0.84 L=0.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2040 630 2 0 {name=l109 sig_type=std_logic lab=sup}
 C {lab_pin.sym} 2000 600 0 0 {name=l110 sig_type=std_logic lab=supb}
 C {lab_pin.sym} 2040 570 2 0 {name=l111 sig_type=std_logic lab=vdd}
@@ -182,12 +182,12 @@ C {lab_pin.sym} 2560 570 2 0 {name=l117 sig_type=std_logic lab=sdnb_n}
 C {lab_pin.sym} 2520 600 0 0 {name=l118 sig_type=std_logic lab=q3b}
 C {lab_pin.sym} 2560 630 2 0 {name=l119 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2560 600 2 0 {name=l120 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 800 0 0 {name=M31 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 800 0 0 {name=M31 W=0.84 L=0.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 830 2 0 {name=l121 sig_type=std_logic lab=sdnb}
 C {lab_pin.sym} 180 800 0 0 {name=l122 sig_type=std_logic lab=scal}
 C {lab_pin.sym} 220 770 2 0 {name=l123 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 800 2 0 {name=l124 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 460 800 0 0 {name=M32 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 460 800 0 0 {name=M32 W=0.84 L=0.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 830 2 0 {name=l125 sig_type=std_logic lab=sdnb}
 C {lab_pin.sym} 440 800 0 0 {name=l126 sig_type=std_logic lab=q3b}
 C {lab_pin.sym} 480 770 2 0 {name=l127 sig_type=std_logic lab=vdd}
@@ -197,7 +197,7 @@ C {lab_pin.sym} 740 770 2 0 {name=l129 sig_type=std_logic lab=sdn}
 C {lab_pin.sym} 700 800 0 0 {name=l130 sig_type=std_logic lab=sdnb}
 C {lab_pin.sym} 740 830 2 0 {name=l131 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 800 2 0 {name=l132 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 980 800 0 0 {name=M34 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 980 800 0 0 {name=M34 W=0.84 L=0.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1000 830 2 0 {name=l133 sig_type=std_logic lab=sdn}
 C {lab_pin.sym} 960 800 0 0 {name=l134 sig_type=std_logic lab=sdnb}
 C {lab_pin.sym} 1000 770 2 0 {name=l135 sig_type=std_logic lab=vdd}

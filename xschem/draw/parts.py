@@ -3,6 +3,11 @@ from schgen import Sch
 UNIT = dict(W=2.2, L=2.2)
 
 
+# Static-logic pMOS at L 0.2 um: at ff_hot an off L 0.15 um pMOS leaks about
+# 48 nA/um, against 0.12 nA/um at 0.2 um, which sets the power-down current.
+LOGIC_PMOS_L = 0.2
+
+
 class Cell(Sch):
     def __init__(self, ports):
         super().__init__()
@@ -16,19 +21,19 @@ class Cell(Sch):
 
     def inv(self, a, y, wn=0.42, wp=0.84, comment=""):
         self.nfet(self.name("M"), d=y, g=a, s="vss", b="vss", W=wn, comment=comment)
-        self.pfet(self.name("M"), d=y, g=a, s="vdd", b="vdd", W=wp)
+        self.pfet(self.name("M"), d=y, g=a, s="vdd", b="vdd", W=wp, L=LOGIC_PMOS_L)
 
     def nand2(self, a, b, y, wn=0.84, wp=0.84, comment=""):
         mid = f"{y}_n"
         self.nfet(self.name("M"), d=y, g=a, s=mid, b="vss", W=wn, comment=comment)
         self.nfet(self.name("M"), d=mid, g=b, s="vss", b="vss", W=wn)
-        self.pfet(self.name("M"), d=y, g=a, s="vdd", b="vdd", W=wp)
-        self.pfet(self.name("M"), d=y, g=b, s="vdd", b="vdd", W=wp)
+        self.pfet(self.name("M"), d=y, g=a, s="vdd", b="vdd", W=wp, L=LOGIC_PMOS_L)
+        self.pfet(self.name("M"), d=y, g=b, s="vdd", b="vdd", W=wp, L=LOGIC_PMOS_L)
 
     def nor2(self, a, b, y, wn=0.42, wp=1.68, comment=""):
         mid = f"{y}_p"
-        self.pfet(self.name("M"), d=mid, g=a, s="vdd", b="vdd", W=wp, comment=comment)
-        self.pfet(self.name("M"), d=y, g=b, s=mid, b="vdd", W=wp)
+        self.pfet(self.name("M"), d=mid, g=a, s="vdd", b="vdd", W=wp, L=LOGIC_PMOS_L, comment=comment)
+        self.pfet(self.name("M"), d=y, g=b, s=mid, b="vdd", W=wp, L=LOGIC_PMOS_L)
         self.nfet(self.name("M"), d=y, g=a, s="vss", b="vss", W=wn)
         self.nfet(self.name("M"), d=y, g=b, s="vss", b="vss", W=wn)
 
