@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all schematics sim check test signoff coefficients clean
+.PHONY: all deps schematics sim check test signoff crossed coefficients clean
 
 all: $(NETLISTS)
 
@@ -18,19 +18,32 @@ build/xschem/%.spice: xschem/%.sch
 schematics:
 	for script in xschem/draw/[a-z]*.py; do case $$script in */schgen.py|*/parts.py) ;; *) python3 $$script ;; esac; done
 
-sim: all
+# Python packages the benches and tests import; tools come from the machine.
+deps: build/.deps
+
+build/.deps: requirements.txt
+	@mkdir -p build
+	@for tool in ngspice xschem signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+sim: deps all
 	signoff sim signoff/nepsdm.toml mod --corner tt
+
+# Crossed corners, each block's shortest bench once; outside CI.
+crossed: deps all
+	signoff run corners/crossed.toml
 
 coefficients:
 	python3 model/coefficients.py --write
 
-test:
+test: deps
 	python3 -m pytest -q tests
 
-signoff: all
+signoff: deps all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-check: all
+check: deps all
 	@status=0; python3 -m pytest -q tests || status=1; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 

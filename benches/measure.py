@@ -75,6 +75,28 @@ def ring_frequency(samples):
     return float(np.arctan2(np.sqrt(4 * b - a * a), a) / (2 * np.pi))
 
 
+def state_frequency(first, second):
+    """Frequency, in units of fs, of a noiseless second-order state sampled cycle by cycle.
+
+    Fits the state matrix A of [x1, x2][n+1] = A [x1, x2][n] by least squares
+    and returns the angle of its complex eigenvalues. A few cycles of a free
+    response fix A, where a fit on one state needs hundreds.
+    """
+    states = np.vstack([np.asarray(first, dtype=float), np.asarray(second, dtype=float)])
+    if states.shape[1] < 4:
+        raise MeasureError("needs at least 4 cycles of both states for a state fit")
+    if not np.all(np.isfinite(states)):
+        raise MeasureError("the states hold values that are not finite")
+    before, after = states[:, :-1], states[:, 1:]
+    if np.linalg.matrix_rank(before, tol=1e-9 * max(np.abs(before).max(), 1e-30)) < 2:
+        raise MeasureError("the states do not span two dimensions: no free response to fit")
+    matrix = after @ np.linalg.pinv(before)
+    poles = np.linalg.eigvals(matrix)
+    if abs(poles[0].imag) < 1e-12:
+        raise MeasureError(f"the fitted state matrix has real poles ({poles[0].real:.4g}, {poles[1].real:.4g}): no ring")
+    return float(abs(np.angle(poles[0])) / (2 * np.pi))
+
+
 def settling_time(time, value, start, end=None, tolerance=1e-3):
     """Time after start from which the waveform stays within tolerance of its step of its final value.
 
