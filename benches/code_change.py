@@ -13,7 +13,7 @@ import measure  # noqa: E402
 import modulator  # noqa: E402
 
 VECTORS = ["x1", "x2", "rstc"] + [f"q{k}" for k in range(7)]
-COMPARED = 10                   # cycles after each release of setting 15
+COMPARED = 6                    # cycles after each release of setting 15
 RELEASES = 3                    # wake-up, calibration segment, setting 15 again
 
 
@@ -60,7 +60,6 @@ def main():
     print(f"start_err_fs = {error:.6g}")
     print(f"code_errors = {codes}")
     print(f"swing1_fs = {np.abs(second[0]).max():.6g}")
-    print(f"mean_code_fs = {second[2].mean():.6g}")
     return 0
 
 

@@ -78,20 +78,22 @@ def ring_frequency(samples):
 def state_frequency(first, second):
     """Frequency, in units of fs, of a noiseless second-order state sampled cycle by cycle.
 
-    Fits the state matrix A of [x1, x2][n+1] = A [x1, x2][n] by least squares
-    and returns the angle of its complex eigenvalues. A few cycles of a free
-    response fix A, where a fit on one state needs hundreds.
+    Fits [x1, x2][n+1] = A [x1, x2][n] + b by least squares and returns the
+    angle of the complex eigenvalues of A. The offset b takes the equilibrium
+    that amplifier and switch offsets set, which would otherwise bend A. A few
+    cycles of a free response fix A, where a fit on one state needs hundreds.
     """
     states = np.vstack([np.asarray(first, dtype=float), np.asarray(second, dtype=float)])
-    if states.shape[1] < 4:
-        raise MeasureError("needs at least 4 cycles of both states for a state fit")
+    if states.shape[1] < 5:
+        raise MeasureError("needs at least 5 cycles of both states for a state fit")
     if not np.all(np.isfinite(states)):
         raise MeasureError("the states hold values that are not finite")
-    before, after = states[:, :-1], states[:, 1:]
-    if np.linalg.matrix_rank(before, tol=1e-9 * max(np.abs(before).max(), 1e-30)) < 2:
+    before = np.vstack([states[:, :-1], np.ones(states.shape[1] - 1)])
+    scale = max(np.abs(states).max(), 1e-30)
+    if np.linalg.matrix_rank(before / np.vstack([scale, scale, 1.0]), tol=1e-9) < 3:
         raise MeasureError("the states do not span two dimensions: no free response to fit")
-    matrix = after @ np.linalg.pinv(before)
-    poles = np.linalg.eigvals(matrix)
+    matrix = states[:, 1:] @ np.linalg.pinv(before)
+    poles = np.linalg.eigvals(matrix[:, :2])
     if abs(poles[0].imag) < 1e-12:
         raise MeasureError(f"the fitted state matrix has real poles ({poles[0].real:.4g}, {poles[1].real:.4g}): no ring")
     return float(abs(np.angle(poles[0])) / (2 * np.pi))

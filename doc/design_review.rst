@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it.
 Each finding below is kept with its severity, the fix taken and the run that
 covers it. A second set of cases (C1 to C4) was raised later against the plan
 and the specification; nothing had been simulated for them when they were
-raised.
+raised. The third set (D1 to D8) came from a review of the first circuit, with
+short operating-point and AC runs at tt on a copy of it.
 
 .. list-table::
    :header-rows: 1
@@ -68,7 +69,9 @@ raised.
      - degrades margin, trim sequence unbuildable
      - rst pin, ORed with the wake-up reset in clkgen and released at a
        rising clk edge.
-     - a bench changing codes under rst (not built yet, pending)
+     - code_change in signoff/review.toml: setting 15 restarted after a
+       change to setting 0 with calibration on, under rst, repeats its first
+       start (tt and ss_cold)
    * - R9
      - Calibration feedback one cycle late; the DC-setting RMS is fragile.
      - breaks trim rows and model_agreement by chance

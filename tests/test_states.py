@@ -4,10 +4,10 @@ import pytest
 import measure
 
 
-def resonator(c, g, count, leak=1.0, start=(0.1, 0.0)):
+def resonator(c, g, count, leak=1.0, start=(0.1, 0.0), offset=0.0):
     x1, x2 = [start[0]], [start[1]]
     for _ in range(count - 1):
-        first = leak * x1[-1] - g * x2[-1]
+        first = leak * x1[-1] - g * x2[-1] + offset
         x1.append(first)
         x2.append(leak * x2[-1] + c * first)
     return np.array(x1), np.array(x2)
@@ -39,6 +39,11 @@ def test_state_frequency_sees_a_small_coefficient_error():
     assert programmed(2.0, 1.01) - 0.25 > 1e-3
 
 
+def test_state_frequency_ignores_an_offset():
+    x1, x2 = resonator(2.0, 1.0, 8, offset=0.01)
+    assert measure.state_frequency(x1, x2) == pytest.approx(0.25, abs=1e-9)
+
+
 def test_state_frequency_refuses_a_wrong_sign():
     x1, x2 = resonator(2.0, -1.0, 12)
     with pytest.raises(measure.MeasureError):
@@ -46,7 +51,7 @@ def test_state_frequency_refuses_a_wrong_sign():
 
 
 def test_state_frequency_refuses_short_flat_and_garbled():
-    x1, x2 = resonator(2.0, 1.0, 3)
+    x1, x2 = resonator(2.0, 1.0, 4)
     with pytest.raises(measure.MeasureError):
         measure.state_frequency(x1, x2)
     with pytest.raises(measure.MeasureError):

@@ -45,7 +45,14 @@ class Cell(Sch):
         self.nfet(self.name("M"), d=a, g=on, s=b, b="vss", W=W, L=L, comment=comment)
 
     def units(self, top, bot, count, comment=""):
-        self.cap(self.name("C"), top, bot, W=UNIT["W"], L=UNIT["L"], mult=count, comment=comment)
+        """Unit capacitors, one instance each.
+
+        The kit's MIM symbol netlists MF as m, which the model's mismatch term
+        does not see, so a grouped instance would carry one unit's sigma for the
+        whole group. Separate instances mismatch independently, as drawn.
+        """
+        for index in range(count):
+            self.cap(self.name("C"), top, bot, W=UNIT["W"], L=UNIT["L"], comment=comment if index == 0 else "")
 
     def gate_clock(self, clock, enable, enableb, out, comment=""):
         """Gated clock: the clock passes a transmission gate while enable is high, and is pulled low otherwise."""

@@ -27,3 +27,11 @@ With the summer and ladder rescaled, the loop still ran away at tt, with q4 low 
 ## Comparator kickback on a floating summing node
 
 With a fast comparator clock the loop toggled between the two outer codes at tt. The summer's bottom plates opened 0.3 ns after the comparators were clocked, so the summing node floated while seven comparators kicked it, and its common mode jumped 0.31 V against 0.11 V on the taps. The signal pair then carried far more transconductance than the reference pair, every threshold shrank towards zero, and even 0.25 FS gave the top code. ph1d now falls 2 ns after ph1, so the bottom plates hold the summing node through the decision, and the tap capacitors (0.3 pF) see about the same kick per farad as the summing node.
+
+## Grouped unit capacitors carried one unit's mismatch
+
+The first 20-draw run of the setting-15 resonator (res_mm at tt) spread the ring by about 0.1% fs at one sigma, several times what the capacitor areas allow. The kit's MIM symbol netlists its MF as `MF=N m=N`, but the model divides its mismatch sigma by the square root of a parameter named mult, which the symbol never sets, so an instance of 64 units had the sigma of one unit and all 64 moved together. A 12-seed check of one 64-unit instance gave 0.16% (one unit's spread) against 0.017% with mult set. The model's own figure is 0.47%·um over the square root of the area, about 0.22% for a 2.2 um unit. Every unit capacitor is now its own instance (xschem/draw/parts.py), so each bit of a bank mismatches as its units do in silicon.
+
+## State fit bent by offsets
+
+The same draws showed that a plain state fit, [x1, x2][n+1] = A [x1, x2][n], reads the equilibrium that amplifier and switch offsets set as a change of A. In the draw with the largest offsets (6 mV and 18 mV of equilibrium) it moved the ring from -0.02% to +0.18% fs. The fit now takes an offset term as well.
