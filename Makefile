@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps schematics sim check test signoff crossed coefficients clean
+.PHONY: all deps schematics layout sim check test signoff crossed coefficients clean
 
 all: $(NETLISTS)
 
@@ -17,6 +17,18 @@ build/xschem/%.spice: xschem/%.sch
 # The schematics are drawn by the scripts in xschem/draw; rerun them after editing one.
 schematics:
 	for script in xschem/draw/[a-z]*.py; do case $$script in */schgen.py|*/parts.py) ;; *) python3 $$script ;; esac; done
+
+# Magic runs the layout scripts headless; stdin is closed so that a script error ends the run.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(dir $@)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1
+	@test -s $@ || (tail -5 build/layout/$*.log; exit 1)
 
 # Python packages the benches and tests import; tools come from the machine.
 deps: build/.deps
@@ -40,10 +52,10 @@ coefficients:
 test: deps
 	python3 -m pytest -q tests
 
-signoff: deps all
+signoff: deps all layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-check: deps all
+check: deps all layout
 	@status=0; python3 -m pytest -q tests || status=1; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
