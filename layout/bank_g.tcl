@@ -39,50 +39,36 @@ proc place {cell x y} {
 # MIM ARRAY
 
 set pitchx 5.3
-set pitchy 3.8
-set columns 20
+set pitchy 3.4
+set columns 24
 set rows 18
-set roles {6 6 5 5 32 10 6 6 4 4 6 6 10 32 5 5 6 6}  ;# inner columns, p first, then alternating
+set bits {6 6 1 0 5 5 6 6 3 2 4 4 2 3 6 6 5 5 0 1 6 6}  ;# inner columns, p first, then alternating
 set topnets {top6p top6n top5p top5n top4p top4n top3p top3n top2p top2n top1p top1n top0p top0n}
 
 # Inner columns alternate p and n, and a column and its mirror image hold the
-# same bits, so each bit's units centre on the array with both sides together.
-# Every unit reaches its bit on the metal4 track in its left gap, except in the
-# two shared roles: 32 puts bit 3 on the track and bit 2 on a metal5 line, 10
-# puts bit 1 on the track and bit 0 on metal5. Dummies short their top plate to
+# same bit, so each bit's units centre on the array with both sides together.
+# A unit reaches its bit on the metal4 track in its left gap. The track sits
+# midway between the p and n bottom plates on either side, so its coupling to
+# them cancels in the differential charge. Dummies short their top plate to
 # their own bottom plate.
-proc unit_use {role row} {
-    switch $role {
-        32 {
-            if {$row in {0 2 4 7 8 11 13 15}} {return {track 3}}
-            if {$row in {1 6 9 14}} {return {upper 2}}
-            return {dummy {}}
-        }
-        10 {
-            if {$row in {6 9}} {return {track 1}}
-            if {$row == 7} {return {upper 0}}
-            return {dummy {}}
-        }
-        default {return [list track $role]}
+proc bit_rows {bit} {
+    switch $bit {
+        3 {return {4 5 6 7 8 9 10 11}}
+        2 {return {6 7 8 9}}
+        1 {return {7 8}}
+        0 {return {7}}
+        default {return {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}}
     }
 }
 
-proc column_bits {role} {
-    switch $role {
-        32 {return {3 2}}
-        10 {return {1 0}}
-        default {return [list $role {}]}
-    }
-}
-
+# The dummy columns take the side opposite their neighbour, so the outermost
+# tracks also sit between a p and an n bottom plate.
 proc column_side {i} {
     global columns
-    if {$i == $columns - 1} {return n}
-    expr {$i % 2 == 1 || $i == 0 ? "p" : "n"}
+    if {$i == 0} {return n}
+    if {$i == $columns - 1} {return p}
+    expr {$i % 2 == 1 ? "p" : "n"}
 }
-
-foreach net $topnets {set taps($net) {}}
-set upper_columns {}
 
 box values 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 unit_0_0 w 2.2 l 2.2
@@ -90,9 +76,13 @@ set unit [instance list celldef unit_0_0]
 
 for {set i 0} {$i < $columns} {incr i} {
     set cx [expr {$i * $pitchx}]
-    set inner [expr {$i >= 1 && $i <= 18}]
-    set side [column_side $i]
-    set role [expr {$inner ? [lindex $roles [expr {$i - 1}]] : 0}]
+    set inner [expr {$i >= 1 && $i <= $columns - 2}]
+    set rowlist {}
+    if {$inner} {
+        set bit [lindex $bits [expr {$i - 1}]]
+        set rowlist [bit_rows $bit]
+        set column($i) [list top$bit[column_side $i] [expr {([lindex $rowlist end] + 1) * $pitchy}]]
+    }
     for {set j 0} {$j < $rows} {incr j} {
         set cy [expr {$j * $pitchy}]
         if {$i || $j} {
@@ -101,24 +91,10 @@ for {set i 0} {$i < $columns} {incr i} {
             identify unit_${i}_$j
         }
         place unit_${i}_$j [expr {$cx - 1.3}] [expr {$cy - 1.3}]
-        set use {dummy {}}
-        if {$inner && $j >= 1 && $j <= 16} {set use [unit_use $role [expr {$j - 1}]]}
-        switch [lindex $use 0] {
-            dummy {rect metal4 [expr {$cx + 0.8}] [expr {$cy - 0.25}] [expr {$cx + 2.35}] [expr {$cy + 0.25}]}
-            track {rect metal4 [expr {$cx - 1.85}] [expr {$cy - 0.25}] [expr {$cx - 0.8}] [expr {$cy + 0.25}]}
-            upper {
-                rect metal4 [expr {$cx - 0.4}] $cy [expr {$cx + 0.4}] [expr {$cy + 1.5}]
-                rect metal4 [expr {$cx - 0.6}] [expr {$cy + 1.3}] [expr {$cx + 0.6}] [expr {$cy + 2.5}]
-                square via4 $cx [expr {$cy + 1.9}] 1.2
-            }
-        }
-    }
-    if {$inner} {
-        lassign [column_bits $role] trackbit upperbit
-        lappend taps(top$trackbit$side) [list track [expr {$cx - 1.65}]]
-        if {$upperbit ne ""} {
-            lappend taps(top$upperbit$side) [list upper $cx]
-            lappend upper_columns $i
+        if {[expr {$j - 1}] in $rowlist} {
+            rect metal4 [expr {$cx - 2.12}] [expr {$cy - 0.25}] [expr {$cx - 0.8}] [expr {$cy + 0.25}]
+        } else {
+            rect metal4 [expr {$cx + 0.8}] [expr {$cy - 0.25}] [expr {$cx + 2.35}] [expr {$cy + 0.25}]
         }
     }
 }
@@ -154,29 +130,19 @@ foreach net $topnets {
     set y [expr {-2.85 - [llength $busy] * 1.0}]
     lappend busy $y
     set bus($net) $y
+    set busx($net) {}
 }
-set innertop [expr {16 * $pitchy + 0.25}]
-foreach net $topnets {
-    set y $bus($net)
-    foreach tap $taps($net) {
-        lassign $tap kind x
-        if {$kind eq "track"} {
-            rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] $innertop
-            square via3 $x $y 0.32
-        } else {
-            rect metal5 [expr {$x - 0.8}] [expr {$y + 0.4}] [expr {$x + 0.8}] [expr {$innertop + 2.5}]
-            rect metal4 [expr {$x - 0.6}] [expr {$y - 0.2}] [expr {$x + 0.6}] [expr {$y + 1.9}]
-            square via4 $x [expr {$y + 1.2}] 1.2
-            square via3 $x $y 0.32
-        }
-        lappend busx($net) $x
-    }
+foreach i [array names column] {
+    lassign $column($i) net top
+    set x [expr {$i * $pitchx - 1.92}]
+    rect metal4 [expr {$x - 0.2}] [expr {$bus($net) - 0.2}] [expr {$x + 0.2}] [expr {$top + 0.25}]
+    square via3 $x $bus($net) 0.32
+    lappend busx($net) $x
 }
 
-# Drop positions for the top-plate nets, clear of the gap tracks and metal5 landings
+# Drop positions for the top-plate nets, clear of the gap tracks
 set drops {}
 for {set i 0} {$i < $columns} {incr i} {
-    if {$i in $upper_columns} continue
     lappend drops [expr {$i * $pitchx - 0.6}] [expr {$i * $pitchx + 0.6}]
 }
 
