@@ -5,6 +5,7 @@ import pya
 
 gds = globals().get("gds", "build/layout/bank_g.gds")
 png = globals().get("png", "doc/bank_g_layout.png")
+WIDTH = 600                     # pixels
 
 view = pya.LayoutView()
 view.load_layout(gds, True)
@@ -12,5 +13,6 @@ view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/kl
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.max_hier()
-view.zoom_fit()
-view.save_image(png, 600, 770)
+box = view.active_cellview().cell.dbbox().enlarged(2, 2)
+view.zoom_box(box)
+view.save_image(png, WIDTH, round(WIDTH * box.height() / box.width()))
