@@ -158,13 +158,13 @@ proc bit_slice {k width} {
     set p1 ph1_$k
     set p2 ph2_$k
     set devices [list \
-        [list inv_n$k nfet_01v8 0.42 0.15 vss $g $gb vss] \
         [list inv_p$k pfet_01v8 0.84 0.2 vdd $g $gb vdd] \
-        [list tg1_n$k nfet_01v8 0.42 0.15 ph1 $g $p1 vss] \
         [list tg1_p$k pfet_01v8 0.84 0.15 ph1 $gb $p1 vdd] \
+        [list tg2_p$k pfet_01v8 0.84 0.15 ph2 $gb $p2 vdd] \
+        [list inv_n$k nfet_01v8 0.42 0.15 vss $g $gb vss] \
+        [list tg1_n$k nfet_01v8 0.42 0.15 ph1 $g $p1 vss] \
         [list pull1_$k nfet_01v8 0.42 0.15 vss $gb $p1 vss] \
         [list tg2_n$k nfet_01v8 0.42 0.15 ph2 $g $p2 vss] \
-        [list tg2_p$k pfet_01v8 0.84 0.15 ph2 $gb $p2 vdd] \
         [list pull2_$k nfet_01v8 0.42 0.15 vss $gb $p2 vss] \
         [list sample_p$k nfet_01v8 $width 0.15 vcmi $p1 top${k}p vss] \
         [list hold_p$k nfet_01v8 $width 0.15 vgp $p2 top${k}p vss] \
@@ -177,10 +177,13 @@ proc plate_slice {} {
     set devices {}
     foreach side {p n} {
         lappend devices \
-            [list sample_tg_n$side nfet_01v8_lvt 4 0.35 x$side ph1d bot$side vss] \
             [list sample_tg_p$side pfet_01v8_lvt 8 0.35 x$side ph1db bot$side vdd] \
-            [list hold_tg_n$side nfet_01v8_lvt 4 0.35 bot$side ph2d vcm vss] \
             [list hold_tg_p$side pfet_01v8_lvt 8 0.35 bot$side ph2db vcm vdd]
+    }
+    foreach side {p n} {
+        lappend devices \
+            [list sample_tg_n$side nfet_01v8_lvt 4 0.35 x$side ph1d bot$side vss] \
+            [list hold_tg_n$side nfet_01v8_lvt 4 0.35 bot$side ph2d vcm vss]
     }
     return [list $devices {ph1d ph1db ph2d ph2db} {xp botp vcm xn botn} {} {}]
 }
@@ -205,6 +208,7 @@ proc place_row {name slices ytop x0} {
             set x [expr {$x + 0.9}]
         }
         if {[llength $straps]} {set x [expr {$x + 0.5}]}
+        set family ""
         foreach device $devices {
             lassign $device cell model width length
             box values [grid $x] [grid $ytop] [grid $x] [grid $ytop]
@@ -212,6 +216,16 @@ proc place_row {name slices ytop x0} {
             set bbox [place $cell $x $ytop]
             set height [expr {[lindex $bbox 3] - [lindex $bbox 1]}]
             set bbox [place $cell $x [expr {$ytop - $height}]]
+
+            # Devices of one type share a well, their guard rings 0.3 um apart
+            set ring [probe locali {*}$bbox]
+            if {[string index $model 0] eq $family} {
+                set x [expr {$x + $ringright + 0.3 - [lindex $ring 0]}]
+                set bbox [place $cell $x [expr {$ytop - $height}]]
+                set ring [probe locali {*}$bbox]
+            }
+            set family [string index $model 0]
+            set ringright [lindex $ring 2]
             lappend row(devices) [concat $device [list $bbox]]
             set x [expr {[lindex $bbox 2] + $gap}]
         }
@@ -358,11 +372,10 @@ proc slice_of_net {name net} {
 }
 
 set used {}
-set rownames {upper middle lower}
+set rownames {upper lower}
 set rowslices [list \
-    [list [plate_slice] [bit_slice 0 [widths 0]] [bit_slice 1 [widths 1]]] \
-    [list [bit_slice 2 [widths 2]] [bit_slice 3 [widths 3]] [bit_slice 4 [widths 4]]] \
-    [list [bit_slice 5 [widths 5]] [bit_slice 6 [widths 6]]]]
+    [list [plate_slice] [bit_slice 0 [widths 0]] [bit_slice 1 [widths 1]] [bit_slice 2 [widths 2]]] \
+    [list [bit_slice 3 [widths 3]] [bit_slice 4 [widths 4]] [bit_slice 5 [widths 5]] [bit_slice 6 [widths 6]]]]
 set rowtop [expr {[lindex $busy end] - 0.25 - 1.0 - 4 * $pitcht - 0.8}]
 foreach name $rownames slices $rowslices {
     place_row $name $slices $rowtop 0
@@ -426,9 +439,8 @@ proc pin {name row channel index} {
 foreach net $globals {pin $net upper b [lsearch $globals $net]}
 foreach net {xp vcm xn} {pin $net upper b [index_b [slice_of_net upper $net] $net]}
 foreach net {ph1d ph1db ph2d ph2db} {pin $net upper a [lsearch {ph1d ph1db ph2d ph2db} $net]}
-foreach k {0 1} {pin g$k upper a 0}
-foreach k {2 3 4} {pin g$k middle a 0}
-foreach k {5 6} {pin g$k lower a 0}
+foreach k {0 1 2} {pin g$k upper a 0}
+foreach k {3 4 5 6} {pin g$k lower a 0}
 
 
 select top cell
