@@ -25,6 +25,7 @@ proc probe {layer x1 y1 x2 y2} {
     select area $layer
     set found [select bbox]
     select clear
+    if {$found eq {0 0 0.005 0.005}} {error "no $layer in $x1 $y1 $x2 $y2"}
     return $found
 }
 
