@@ -75,11 +75,12 @@ def ring_frequency(samples):
     return float(np.arctan2(np.sqrt(4 * b - a * a), a) / (2 * np.pi))
 
 
-def settling_time(time, value, start, end=None, tolerance=1e-3):
+def settling_time(time, value, start, end=None, tolerance=1e-3, final=None):
     """Time after start from which the waveform stays within tolerance of its step of its final value.
 
-    The final value is the waveform's value at end (default: the end of the
-    run), and the step is measured from its value at start.
+    The search runs from start to end (default: the end of the run). The final
+    value is given, or else read at end, and the step is measured from the
+    waveform's value at start.
     """
     end = time[-1] if end is None else end
     inside = (time >= start) & (time <= end)
@@ -87,7 +88,9 @@ def settling_time(time, value, start, end=None, tolerance=1e-3):
         raise MeasureError("the run ends before the step does")
     t, v = time[inside], value[inside]
     initial = float(np.interp(start, time, value))
-    final = float(np.interp(end, time, value))
+    final = float(np.interp(end, time, value)) if final is None else float(final)
+    if not np.isfinite(final):
+        raise MeasureError("the final value is not finite")
     step = abs(final - initial)
     if step == 0:
         raise MeasureError("the waveform has no step")

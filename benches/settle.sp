@@ -42,8 +42,10 @@ xres vdd 0 vcm vcm x1p x1n x2p x2n vcm vcmi vrefp vrefn vrefp vrefn vcm vcm ib1 
 xsum vdd 0 x1p x1n x2p x2n vcm vcm vcm sump sumn ph1d ph1db ph2d ph2db rstc rstcb 0
 + a0 a1 a2 a3 a4 aneg summer
 
-.tran 0.05n 1.06u 850n
+.save v(x1p) v(x1n) v(x2p) v(x2n) v(ph1) v(ph2)
+.tran 0.05n 1.11u 850n 0.2n
 .control
+set num_threads=1
 run
 wrdata settle.txt v(x1p)-v(x1n) v(x2p)-v(x2n) v(ph1) v(ph2)
 .endc

@@ -1,14 +1,16 @@
-nepsdm OTA loop gain in its integrator's networks, differential
+nepsdm OTA loop gain in its integrator's networks, differential and common mode
 * Each OTA sits in a lumped copy of its integrator's network at one phase,
-* switches held closed: int1 and int2 integrating (largest C_L/beta), hold1
-* and hold2 holding (smallest). The loop is broken at the OTA's input pins
-* by double injection. The behavioural sources and 1e12 H chokes only hold the
-* DC point, because the OTA's offset would rail an open loop; they are open at
-* every measured frequency. The OTA's CMFB node has no DC path outside its
-* switching, so a 1e12 ohm shunt on every node gives it one and a common-mode
-* current servo on the outputs holds the output common mode at vcm; neither acts
-* on the differential loop.
-.option rshunt=1e12
+* switches held: int1 and int2 integrating (largest C_L/beta, CMFB refresh caps
+* on their references), hold1 and hold2 holding (smallest C_L/beta, refresh
+* caps across the sense caps). The differential loop is broken at the OTA's
+* input pins and the common-mode loop between cmsense and cmsink, each by
+* double injection.
+*
+* Measurement fixtures, outside the loops at every measured frequency: the
+* behavioural sources and 1e12 H chokes hold the DC point only. The input
+* chokes keep the OTA's offset from railing the open loop. The cmsense choke
+* gives the control net the switched-capacitor CMFB's own DC law, cmsense =
+* ib + (output common mode - vcm), which its switching sets in operation.
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vcm vcmr 0 0.9
@@ -19,7 +21,7 @@ vod vod 0 0
 xb_int1 vdd 0 en ib1_int1 ib2_int1 bias
 xd_int1 ib2_int1 ib2_int1 0 0 sky130_fd_pr__nfet_01v8 W=7.5 L=2 nf=1
 rcm_int1 vcmr vcm_int1 1k
-x_int1 vdd 0 inp_int1 inn_int1 outp_int1 outn_int1 vcm_int1 ib1_int1 en 0 0 vdd ota
+x_int1 vdd 0 inp_int1 inn_int1 outp_int1 outn_int1 vcm_int1 ib1_int1 en 0 vdd 0 cmsense_int1 cmsink_int1 ota
 xcip_int1 outn_int1 sp_int1 sky130_fd_pr__cap_mim_m3_1 W=23.088 L=23.088 MF=1
 xssp0_int1 sp_int1 vdd xps0_int1 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1
 xcsp0_int1 xps0_int1 vcmi sky130_fd_pr__cap_mim_m3_1 W=23.088 L=23.088 MF=1
@@ -52,15 +54,18 @@ bsp_int1 dp_int1 0 v=0.45 - 0.5*(v(outp_int1)-v(outn_int1)-v(vod))
 bsn_int1 dn_int1 0 v=0.45 + 0.5*(v(outp_int1)-v(outn_int1)-v(vod))
 lsp_int1 dp_int1 inp_int1 1e12
 lsn_int1 dn_int1 inn_int1 1e12
-.nodeset v(outp_int1)=0.9 v(outn_int1)=0.9 v(inp_int1)=0.45 v(inn_int1)=0.45
-bcmp_int1 outp_int1 0 i=1m*((v(outp_int1)+v(outn_int1))/2 - 0.9)
-bcmn_int1 outn_int1 0 i=1m*((v(outp_int1)+v(outn_int1))/2 - 0.9)
+.nodeset v(outp_int1)=0.9 v(outn_int1)=0.9 v(inp_int1)=0.45 v(inn_int1)=0.45 v(ib1_int1)=0.7 v(ib2_int1)=0.7
+vtc_int1 mc_int1 cmsense_int1 dc 0 ac 0
+vac_int1 mc_int1 cmsink_int1 dc 0
+itc_int1 0 mc_int1 dc 0 ac 0
+bcm_int1 law_int1 0 v=max(0.2, min(1.5, v(ib1_int1) + (v(outp_int1)+v(outn_int1))/2 - v(vcm_int1)))
+lcm_int1 law_int1 cmsense_int1 1e12
 
 * HOLD1
 xb_hold1 vdd 0 en ib1_hold1 ib2_hold1 bias
 xd_hold1 ib2_hold1 ib2_hold1 0 0 sky130_fd_pr__nfet_01v8 W=7.5 L=2 nf=1
 rcm_hold1 vcmr vcm_hold1 1k
-x_hold1 vdd 0 inp_hold1 inn_hold1 outp_hold1 outn_hold1 vcm_hold1 ib1_hold1 en 0 0 vdd ota
+x_hold1 vdd 0 inp_hold1 inn_hold1 outp_hold1 outn_hold1 vcm_hold1 ib1_hold1 en 0 0 vdd cmsense_hold1 cmsink_hold1 ota
 xcip_hold1 outn_hold1 sp_hold1 sky130_fd_pr__cap_mim_m3_1 W=23.088 L=23.088 MF=1
 xcsp0_hold1 sp_hold1 0 sky130_fd_pr__cap_mim_m3_1 W=9.850 L=9.850 MF=1
 xcop0_hold1 outp_hold1 xpo0_hold1 sky130_fd_pr__cap_mim_m3_1 W=11.030 L=11.030 MF=1
@@ -81,15 +86,18 @@ bsp_hold1 dp_hold1 0 v=0.45 - 0.5*(v(outp_hold1)-v(outn_hold1)-v(vod))
 bsn_hold1 dn_hold1 0 v=0.45 + 0.5*(v(outp_hold1)-v(outn_hold1)-v(vod))
 lsp_hold1 dp_hold1 inp_hold1 1e12
 lsn_hold1 dn_hold1 inn_hold1 1e12
-.nodeset v(outp_hold1)=0.9 v(outn_hold1)=0.9 v(inp_hold1)=0.45 v(inn_hold1)=0.45
-bcmp_hold1 outp_hold1 0 i=1m*((v(outp_hold1)+v(outn_hold1))/2 - 0.9)
-bcmn_hold1 outn_hold1 0 i=1m*((v(outp_hold1)+v(outn_hold1))/2 - 0.9)
+.nodeset v(outp_hold1)=0.9 v(outn_hold1)=0.9 v(inp_hold1)=0.45 v(inn_hold1)=0.45 v(ib1_hold1)=0.7 v(ib2_hold1)=0.7
+vtc_hold1 mc_hold1 cmsense_hold1 dc 0 ac 0
+vac_hold1 mc_hold1 cmsink_hold1 dc 0
+itc_hold1 0 mc_hold1 dc 0 ac 0
+bcm_hold1 law_hold1 0 v=max(0.2, min(1.5, v(ib1_hold1) + (v(outp_hold1)+v(outn_hold1))/2 - v(vcm_hold1)))
+lcm_hold1 law_hold1 cmsense_hold1 1e12
 
 * INT2
 xb_int2 vdd 0 en ib1_int2 ib2_int2 bias
 xd_int2 ib1_int2 ib1_int2 0 0 sky130_fd_pr__nfet_01v8 W=7.5 L=2 nf=1
 rcm_int2 vcmr vcm_int2 1k
-x_int2 vdd 0 inp_int2 inn_int2 outp_int2 outn_int2 vcm_int2 ib2_int2 en 0 0 vdd ota
+x_int2 vdd 0 inp_int2 inn_int2 outp_int2 outn_int2 vcm_int2 ib2_int2 en 0 vdd 0 cmsense_int2 cmsink_int2 ota
 xcip_int2 outn_int2 sp_int2 sky130_fd_pr__cap_mim_m3_1 W=14.850 L=14.850 MF=1
 xssp0_int2 sp_int2 vdd xps0_int2 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1
 xcsp0_int2 xps0_int2 vcmi sky130_fd_pr__cap_mim_m3_1 W=22.763 L=22.763 MF=1
@@ -118,15 +126,18 @@ bsp_int2 dp_int2 0 v=0.45 - 0.5*(v(outp_int2)-v(outn_int2)-v(vod))
 bsn_int2 dn_int2 0 v=0.45 + 0.5*(v(outp_int2)-v(outn_int2)-v(vod))
 lsp_int2 dp_int2 inp_int2 1e12
 lsn_int2 dn_int2 inn_int2 1e12
-.nodeset v(outp_int2)=0.9 v(outn_int2)=0.9 v(inp_int2)=0.45 v(inn_int2)=0.45
-bcmp_int2 outp_int2 0 i=1m*((v(outp_int2)+v(outn_int2))/2 - 0.9)
-bcmn_int2 outn_int2 0 i=1m*((v(outp_int2)+v(outn_int2))/2 - 0.9)
+.nodeset v(outp_int2)=0.9 v(outn_int2)=0.9 v(inp_int2)=0.45 v(inn_int2)=0.45 v(ib1_int2)=0.7 v(ib2_int2)=0.7
+vtc_int2 mc_int2 cmsense_int2 dc 0 ac 0
+vac_int2 mc_int2 cmsink_int2 dc 0
+itc_int2 0 mc_int2 dc 0 ac 0
+bcm_int2 law_int2 0 v=max(0.2, min(1.5, v(ib2_int2) + (v(outp_int2)+v(outn_int2))/2 - v(vcm_int2)))
+lcm_int2 law_int2 cmsense_int2 1e12
 
 * HOLD2
 xb_hold2 vdd 0 en ib1_hold2 ib2_hold2 bias
 xd_hold2 ib1_hold2 ib1_hold2 0 0 sky130_fd_pr__nfet_01v8 W=7.5 L=2 nf=1
 rcm_hold2 vcmr vcm_hold2 1k
-x_hold2 vdd 0 inp_hold2 inn_hold2 outp_hold2 outn_hold2 vcm_hold2 ib2_hold2 en 0 0 vdd ota
+x_hold2 vdd 0 inp_hold2 inn_hold2 outp_hold2 outn_hold2 vcm_hold2 ib2_hold2 en 0 0 vdd cmsense_hold2 cmsink_hold2 ota
 xcip_hold2 outn_hold2 sp_hold2 sky130_fd_pr__cap_mim_m3_1 W=14.850 L=14.850 MF=1
 xcsp0_hold2 sp_hold2 0 sky130_fd_pr__cap_mim_m3_1 W=6.921 L=6.921 MF=1
 xcop0_hold2 outp_hold2 0 sky130_fd_pr__cap_mim_m3_1 W=6.921 L=6.921 MF=1
@@ -143,137 +154,146 @@ bsp_hold2 dp_hold2 0 v=0.45 - 0.5*(v(outp_hold2)-v(outn_hold2)-v(vod))
 bsn_hold2 dn_hold2 0 v=0.45 + 0.5*(v(outp_hold2)-v(outn_hold2)-v(vod))
 lsp_hold2 dp_hold2 inp_hold2 1e12
 lsn_hold2 dn_hold2 inn_hold2 1e12
-.nodeset v(outp_hold2)=0.9 v(outn_hold2)=0.9 v(inp_hold2)=0.45 v(inn_hold2)=0.45
-bcmp_hold2 outp_hold2 0 i=1m*((v(outp_hold2)+v(outn_hold2))/2 - 0.9)
-bcmn_hold2 outn_hold2 0 i=1m*((v(outp_hold2)+v(outn_hold2))/2 - 0.9)
+.nodeset v(outp_hold2)=0.9 v(outn_hold2)=0.9 v(inp_hold2)=0.45 v(inn_hold2)=0.45 v(ib1_hold2)=0.7 v(ib2_hold2)=0.7
+vtc_hold2 mc_hold2 cmsense_hold2 dc 0 ac 0
+vac_hold2 mc_hold2 cmsink_hold2 dc 0
+itc_hold2 0 mc_hold2 dc 0 ac 0
+bcm_hold2 law_hold2 0 v=max(0.2, min(1.5, v(ib2_hold2) + (v(outp_hold2)+v(outn_hold2))/2 - v(vcm_hold2)))
+lcm_hold2 law_hold2 cmsense_hold2 1e12
 
 .control
-alter vtp_int1 acmag = 0.5
-alter itp_int1 acmag = 0
-alter vtn_int1 acmag = -0.5
-alter itn_int1 acmag = 0
-alter vtp_hold1 acmag = 0.5
-alter itp_hold1 acmag = 0
-alter vtn_hold1 acmag = -0.5
-alter itn_hold1 acmag = 0
-alter vtp_int2 acmag = 0.5
-alter itp_int2 acmag = 0
-alter vtn_int2 acmag = -0.5
-alter itn_int2 acmag = 0
-alter vtp_hold2 acmag = 0.5
-alter itp_hold2 acmag = 0
-alter vtn_hold2 acmag = -0.5
-alter itn_hold2 acmag = 0
-ac dec 50 10 10g
-let tv_int1 = -(v(sp_int1)-v(sn_int1))/(v(mp_int1)-v(mn_int1))
-let a0_int1 = (v(outp_int1)-v(outn_int1))/(v(inp_int1)-v(inn_int1))
-let tv_hold1 = -(v(sp_hold1)-v(sn_hold1))/(v(mp_hold1)-v(mn_hold1))
-let a0_hold1 = (v(outp_hold1)-v(outn_hold1))/(v(inp_hold1)-v(inn_hold1))
-let tv_int2 = -(v(sp_int2)-v(sn_int2))/(v(mp_int2)-v(mn_int2))
-let a0_int2 = (v(outp_int2)-v(outn_int2))/(v(inp_int2)-v(inn_int2))
-let tv_hold2 = -(v(sp_hold2)-v(sn_hold2))/(v(mp_hold2)-v(mn_hold2))
-let a0_hold2 = (v(outp_hold2)-v(outn_hold2))/(v(inp_hold2)-v(inn_hold2))
-alter vtp_int1 acmag = 0
-alter itp_int1 acmag = 0.5
-alter vtn_int1 acmag = 0
-alter itn_int1 acmag = -0.5
-alter vtp_hold1 acmag = 0
-alter itp_hold1 acmag = 0.5
-alter vtn_hold1 acmag = 0
-alter itn_hold1 acmag = -0.5
-alter vtp_int2 acmag = 0
-alter itp_int2 acmag = 0.5
-alter vtn_int2 acmag = 0
-alter itn_int2 acmag = -0.5
-alter vtp_hold2 acmag = 0
-alter itp_hold2 acmag = 0.5
-alter vtn_hold2 acmag = 0
-alter itn_hold2 acmag = -0.5
-ac dec 50 10 10g
-let ti_int1 = (i(vtp_int1)-i(vtn_int1))/(i(vap_int1)-i(van_int1))
-let ti_hold1 = (i(vtp_hold1)-i(vtn_hold1))/(i(vap_hold1)-i(van_hold1))
-let ti_int2 = (i(vtp_int2)-i(vtn_int2))/(i(vap_int2)-i(van_int2))
-let ti_hold2 = (i(vtp_hold2)-i(vtn_hold2))/(i(vap_hold2)-i(van_hold2))
-let t_int1 = (ac1.tv_int1*ac2.ti_int1 - 1)/(ac1.tv_int1 + ac2.ti_int1 + 2)
-let m_int1 = mag(t_int1)
-let p_int1 = 180/pi*cph(t_int1)
-meas ac ugf_int1 when m_int1=1 fall=1
-meas ac ph_int1 find p_int1 when m_int1=1 fall=1
-let pm_int1_deg = 180 + ph_int1
-echo pm_int1_deg = $&pm_int1_deg
-let ugf_int1_mhz = ugf_int1/1e6
-echo ugf_int1_mhz = $&ugf_int1_mhz
-let gain_int1 = db(mag(ac1.a0_int1[0]))
-echo a0_int1_db = $&gain_int1
-let t_hold1 = (ac1.tv_hold1*ac2.ti_hold1 - 1)/(ac1.tv_hold1 + ac2.ti_hold1 + 2)
-let m_hold1 = mag(t_hold1)
-let p_hold1 = 180/pi*cph(t_hold1)
-meas ac ugf_hold1 when m_hold1=1 fall=1
-meas ac ph_hold1 find p_hold1 when m_hold1=1 fall=1
-let pm_hold1_deg = 180 + ph_hold1
-echo pm_hold1_deg = $&pm_hold1_deg
-let ugf_hold1_mhz = ugf_hold1/1e6
-echo ugf_hold1_mhz = $&ugf_hold1_mhz
-let gain_hold1 = db(mag(ac1.a0_hold1[0]))
-echo a0_hold1_db = $&gain_hold1
-let t_int2 = (ac1.tv_int2*ac2.ti_int2 - 1)/(ac1.tv_int2 + ac2.ti_int2 + 2)
-let m_int2 = mag(t_int2)
-let p_int2 = 180/pi*cph(t_int2)
-meas ac ugf_int2 when m_int2=1 fall=1
-meas ac ph_int2 find p_int2 when m_int2=1 fall=1
-let pm_int2_deg = 180 + ph_int2
-echo pm_int2_deg = $&pm_int2_deg
-let ugf_int2_mhz = ugf_int2/1e6
-echo ugf_int2_mhz = $&ugf_int2_mhz
-let gain_int2 = db(mag(ac1.a0_int2[0]))
-echo a0_int2_db = $&gain_int2
-let t_hold2 = (ac1.tv_hold2*ac2.ti_hold2 - 1)/(ac1.tv_hold2 + ac2.ti_hold2 + 2)
-let m_hold2 = mag(t_hold2)
-let p_hold2 = 180/pi*cph(t_hold2)
-meas ac ugf_hold2 when m_hold2=1 fall=1
-meas ac ph_hold2 find p_hold2 when m_hold2=1 fall=1
-let pm_hold2_deg = 180 + ph_hold2
-echo pm_hold2_deg = $&pm_hold2_deg
-let ugf_hold2_mhz = ugf_hold2/1e6
-echo ugf_hold2_mhz = $&ugf_hold2_mhz
-let gain_hold2 = db(mag(ac1.a0_hold2[0]))
-echo a0_hold2_db = $&gain_hold2
-let pm_big = pm_int1_deg
-if pm_int2_deg < pm_int1_deg
-let pm_big = pm_int2_deg
+set num_threads=1
+
+* BIAS POINT
+op
+foreach net int1 hold1 int2 hold2
+  unlet value
+  let value = 1e6*@m.x_{$net}.xmt.msky130_fd_pr__pfet_01v8[id]
+  echo i_tail_{$net}_ua = $&value
+  unlet value
+  let value = 1e6*@m.x_{$net}.xmsp.msky130_fd_pr__nfet_01v8[id]
+  echo i_sink_{$net}_ua = $&value
+  unlet value
+  let value = 1e6*@m.x_{$net}.xmqp.msky130_fd_pr__nfet_01v8[id]
+  echo i_cmfb_{$net}_ua = $&value
+  unlet value
+  let value = 1e6*@m.x_{$net}.xmkp.msky130_fd_pr__nfet_01v8[id]
+  echo i_ncasc_{$net}_ua = $&value
+  unlet value
+  let value = 1e6*@m.x_{$net}.xmlp.msky130_fd_pr__pfet_01v8[id]
+  echo i_pcasc_{$net}_ua = $&value
+  unlet value
+  let value = v(x_{$net}.fp)
+  echo v_fold_{$net}_v = $&value
+  unlet value
+  let value = v(cmsink_{$net})
+  echo v_cmsink_{$net}_v = $&value
+  unlet value
+  let value = (v(outp_{$net}) + v(outn_{$net}))/2
+  echo v_outcm_{$net}_v = $&value
 end
+
+* DIFFERENTIAL LOOP, VOLTAGE THEN CURRENT INJECTION
+foreach net int1 hold1 int2 hold2
+  alter vtp_{$net} acmag = 0.5
+  alter vtn_{$net} acmag = -0.5
+end
+ac dec 50 10 10g
+foreach net int1 hold1 int2 hold2
+  let tv_{$net} = -(v(sp_{$net})-v(sn_{$net}))/(v(mp_{$net})-v(mn_{$net}))
+  let a0_{$net} = (v(outp_{$net})-v(outn_{$net}))/(v(inp_{$net})-v(inn_{$net}))
+  alter vtp_{$net} acmag = 0
+  alter vtn_{$net} acmag = 0
+  alter itp_{$net} acmag = 0.5
+  alter itn_{$net} acmag = -0.5
+end
+ac dec 50 10 10g
+foreach net int1 hold1 int2 hold2
+  let ti_{$net} = (i(vtp_{$net})-i(vtn_{$net}))/(i(vap_{$net})-i(van_{$net}))
+  alter itp_{$net} acmag = 0
+  alter itn_{$net} acmag = 0
+  alter vtc_{$net} acmag = 1
+end
+
+* COMMON-MODE LOOP, VOLTAGE THEN CURRENT INJECTION
+ac dec 50 10 10g
+foreach net int1 hold1 int2 hold2
+  let tvc_{$net} = -v(cmsense_{$net})/v(mc_{$net})
+  alter vtc_{$net} acmag = 0
+  alter itc_{$net} acmag = 1
+end
+ac dec 50 10 10g
+foreach net int1 hold1 int2 hold2
+  let tic_{$net} = i(vtc_{$net})/i(vac_{$net})
+end
+
+* MARGINS AND GAIN
+foreach net int1 hold1 int2 hold2
+  let t = (ac1.tv_{$net}*ac2.ti_{$net} - 1)/(ac1.tv_{$net} + ac2.ti_{$net} + 2)
+  let m = mag(t)
+  let p = 180/pi*cph(t)
+  meas ac ugf_{$net} when m=1 fall=1
+  meas ac phase_{$net} find p when m=1 fall=1
+  let pm_{$net} = 180 + phase_{$net}
+  unlet value
+  let value = pm_{$net}
+  echo pm_{$net}_deg = $&value
+  unlet value
+  let value = ugf_{$net}/1e6
+  echo ugf_{$net}_mhz = $&value
+  unlet value
+  let value = db(mag(ac1.a0_{$net}[0]))
+  echo a0_{$net}_db = $&value
+  let t = (ac3.tvc_{$net}*ac4.tic_{$net} - 1)/(ac3.tvc_{$net} + ac4.tic_{$net} + 2)
+  let m = mag(t)
+  let p = 180/pi*cph(t)
+  meas ac ugf_cm_{$net} when m=1 fall=1
+  meas ac phase_cm_{$net} find p when m=1 fall=1
+  let pm_cm_{$net} = 180 + phase_cm_{$net}
+  unlet value
+  let value = pm_cm_{$net}
+  echo pm_cm_{$net}_deg = $&value
+  unlet value
+  let value = ugf_cm_{$net}/1e6
+  echo ugf_cm_{$net}_mhz = $&value
+  unlet value
+  let value = db(m[0])
+  echo t0_cm_{$net}_db = $&value
+end
+
+* WORST CASES
+* A missing margin leaves its minimum undefined, so the figure is not printed.
+unlet pm_big pm_small cm1 cm2 pm_cm
+let pm_big = pm_int1 - (pm_int1 gt pm_int2)*(pm_int1 - pm_int2)
+let pm_small = pm_hold1 - (pm_hold1 gt pm_hold2)*(pm_hold1 - pm_hold2)
+let cm1 = pm_cm_int1 - (pm_cm_int1 gt pm_cm_hold1)*(pm_cm_int1 - pm_cm_hold1)
+let cm2 = pm_cm_int2 - (pm_cm_int2 gt pm_cm_hold2)*(pm_cm_int2 - pm_cm_hold2)
+let pm_cm = cm1 - (cm1 gt cm2)*(cm1 - cm2)
 echo pm_big_deg = $&pm_big
-let pm_small = pm_hold1_deg
-if pm_hold2_deg < pm_hold1_deg
-let pm_small = pm_hold2_deg
-end
 echo pm_small_deg = $&pm_small
-* gain with the outputs held 0.25 V apart on each side
+echo pm_cm_deg = $&pm_cm
+unlet value
+let value = db(mag(ac1.a0_int1[0]))
+echo a0_ota1_db = $&value
+unlet value
+let value = db(mag(ac1.a0_int2[0]))
+echo a0_ota2_db = $&value
+
+* GAIN WITH THE OUTPUTS 0.25 V APART A SIDE
 alter vod dc = 0.5
 alter vtp_int1 acmag = 0.5
-alter itp_int1 acmag = 0
 alter vtn_int1 acmag = -0.5
-alter itn_int1 acmag = 0
-alter vtp_hold1 acmag = 0.5
-alter itp_hold1 acmag = 0
-alter vtn_hold1 acmag = -0.5
-alter itn_hold1 acmag = 0
 alter vtp_int2 acmag = 0.5
-alter itp_int2 acmag = 0
 alter vtn_int2 acmag = -0.5
-alter itn_int2 acmag = 0
-alter vtp_hold2 acmag = 0.5
-alter itp_hold2 acmag = 0
-alter vtn_hold2 acmag = -0.5
-alter itn_hold2 acmag = 0
+foreach net int1 hold1 int2 hold2
+  alter itc_{$net} acmag = 0
+end
 ac dec 1 10 10
-let swing_int1 = db(mag((v(outp_int1)-v(outn_int1))/(v(inp_int1)-v(inn_int1))))
-echo a0_swing_int1_db = $&swing_int1
-let swing_hold1 = db(mag((v(outp_hold1)-v(outn_hold1))/(v(inp_hold1)-v(inn_hold1))))
-echo a0_swing_hold1_db = $&swing_hold1
-let swing_int2 = db(mag((v(outp_int2)-v(outn_int2))/(v(inp_int2)-v(inn_int2))))
-echo a0_swing_int2_db = $&swing_int2
-let swing_hold2 = db(mag((v(outp_hold2)-v(outn_hold2))/(v(inp_hold2)-v(inn_hold2))))
-echo a0_swing_hold2_db = $&swing_hold2
+unlet value
+let value = db(mag((v(outp_int1)-v(outn_int1))/(v(inp_int1)-v(inn_int1))))
+echo a0_swing_ota1_db = $&value
+unlet value
+let value = db(mag((v(outp_int2)-v(outn_int2))/(v(inp_int2)-v(inn_int2))))
+echo a0_swing_ota2_db = $&value
 .endc
 .end

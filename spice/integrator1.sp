@@ -2,7 +2,9 @@
 
 .subckt integrator1 vdd vss inp inn x2p x2n outp outn vcm vcmi vrefp vrefn vrefpc vrefnc vrefpl vrefnl ib en
 + ph1 ph2 ph1d ph1db ph2d ph2db rstc rstcb cal q0 q1 q2 q3 q4 q5 q6 k0 k1 k2 k3 k4 k5 k6 g0 g1 g2 g3 g4 g5 g6
-xota vdd vss vgn vgp outp outn vcm ib en rstc ph1 ph2 ota
+* The OTA's phases are crossed so that its CMFB refresh capacitors load the
+* output in the hold phase (ph1) and not while it integrates (ph2).
+xota vdd vss vgn vgp outp outn vcm ib en rstc ph2 ph1 ctrl ctrl ota
 xin vdd vss inp inn vcm vcmi vrefpl vrefnl vgp vgn outp outn ph1 ph2 ph1d ph1db ph2d ph2db rstc rstcb cal q3 inbranch
 
 * The g bank samples x2 crossed, so it subtracts g x2.

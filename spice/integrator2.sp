@@ -1,7 +1,7 @@
 * Second integrator: c bank with its integrating capacitor, and the second OTA
 
 .subckt integrator2 vdd vss x1p x1n outp outn vcm vcmi ib en ph1 ph2 ph1d ph1db ph2d ph2db rstc rstcb c0 c1 c2
-xota vdd vss vgn vgp outp outn vcm ib en rstc ph1 ph2 ota
+xota vdd vss vgn vgp outp outn vcm ib en rstc ph1 ph2 ctrl ctrl ota
 xbank vdd vss x1p x1n vcm vcmi vgp vgn outp outn ph1 ph2 ph1d ph1db ph2d ph2db rstc rstcb c0 c1 c2 bank_c
 
 * WIRE LOADS

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 import measure
+import settle
 
 CASES = Path(__file__).parent / "cases"
 
@@ -85,6 +86,87 @@ def test_settling_refuses_unsettled_and_flat():
     with pytest.raises(measure.MeasureError):
         measure.settling_time(time, value, 10e-9, end=300e-9)
 
+
+
+def test_settling_against_given_final():
+    time, value = step(4e-9, end=200e-9)
+    expected = 4e-9 * np.log(1e3)
+    assert measure.settling_time(time, value, 10e-9, end=60e-9, final=0.25) == pytest.approx(expected, rel=0.02)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(time, value, 10e-9, end=60e-9, final=0.3)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(time, value, 10e-9, final=float("nan"))
+
+
+# SETTLE BENCH
+
+def settle_file(folder, tau1, tau2, size1=0.18, size2=0.37):
+    """A settle.txt with phase 1 high from 1.5 to 48.5 ns of every 100 ns and phase 2 from 51.5 to 98.5 ns."""
+    time = np.arange(0, 1.11e-6, 0.05e-9)
+    cycle = (time * 1e9) % 100
+    ph1 = np.where((cycle > 1.5) & (cycle < 48.5), 1.8, 0.0)
+    ph2 = np.where((cycle > 51.5) & (cycle < 98.5), 1.8, 0.0)
+    x1 = np.where(time < 951.5e-9, 0.0, size1 * (1 - np.exp(-np.clip(time - 951.5e-9, 0, None) / tau1)))
+    x2 = np.where(time < 1001.5e-9, 0.0, size2 * (1 - np.exp(-np.clip(time - 1001.5e-9, 0, None) / tau2)))
+    path = folder / "settle.txt"
+    np.savetxt(path, np.column_stack([time, x1, time, x2, time, ph1, time, ph2]))
+    return path
+
+
+def test_settle_file_known_steps_in_both_orders(tmp_path):
+    result = settle.figures(settle_file(tmp_path, 4e-9, 5e-9), 1.8)
+    assert result["t_settle1_ns"] == pytest.approx(4 * np.log(1e3), rel=0.01)
+    assert result["t_settle2_ns"] == pytest.approx(5 * np.log(1e3), rel=0.01)
+    assert result["t_settle_ns"] == pytest.approx(5 * np.log(1e3), rel=0.01)
+    assert result["step1_v"] == pytest.approx(0.18, rel=0.01)
+    result = settle.figures(settle_file(tmp_path, 5e-9, 4e-9, size1=-0.18), 1.8)
+    assert result["t_settle_ns"] == pytest.approx(5 * np.log(1e3), rel=0.01)
+    assert result["step1_v"] == pytest.approx(-0.18, rel=0.01)
+
+
+def test_settle_file_reports_late_in_its_phase(tmp_path):
+    result = settle.figures(settle_file(tmp_path, 4e-9, 6.5e-9), 1.8)
+    assert result["t_settle_ns"] == pytest.approx(6.5 * np.log(1e3), rel=0.01)
+    assert result["t_settle_ns"] > 44
+
+
+def test_settle_file_ignores_the_hold_phase_load_step(tmp_path):
+    path = settle_file(tmp_path, 4e-9, 5e-9)
+    table = np.loadtxt(path)
+    time = table[:, 0]
+    kick = np.where(time > 1001.5e-9, -0.02 * np.exp(-np.clip(time - 1001.5e-9, 0, None) / 3e-9), 0.0)
+    table[:, 1] += kick
+    np.savetxt(path, table)
+    assert settle.figures(path, 1.8)["t_settle1_ns"] == pytest.approx(4 * np.log(1e3), rel=0.01)
+
+
+def test_settle_file_first_only(tmp_path):
+    result = settle.figures(settle_file(tmp_path, 4e-9, 30e-9), 1.8, first_only=True)
+    assert result["t_settle_ns"] == pytest.approx(4 * np.log(1e3), rel=0.01)
+    assert "t_settle2_ns" not in result
+
+
+def test_settle_file_refuses_a_step_still_moving(tmp_path):
+    with pytest.raises(measure.MeasureError, match="remains when the phase ends"):
+        settle.figures(settle_file(tmp_path, 4e-9, 8e-9), 1.8)
+    with pytest.raises(measure.MeasureError):
+        settle.figures(settle_file(tmp_path, 30e-9, 4e-9), 1.8, first_only=True)
+
+
+def test_settle_file_refuses_missing_and_garbled(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        settle.figures(tmp_path / "settle.txt", 1.8)
+    (tmp_path / "settle.txt").write_text(" 0.0 0.1 0.0 0.2 0.0 0.0 0.0 0.0\n 1e-9 0.1x 1e-9 -0.2 1e-9 0 1e-9 0\n")
+    with pytest.raises(measure.MeasureError):
+        settle.figures(tmp_path / "settle.txt", 1.8)
+    settle_file(tmp_path, 4e-9, 5e-9)
+    (tmp_path / "settle.txt").write_text((tmp_path / "settle.txt").read_text()[:200000])
+    with pytest.raises(measure.MeasureError):
+        settle.figures(tmp_path / "settle.txt", 1.8)
+
+
+def test_settle_refuses_unknown_argument():
+    assert settle.main(["second"]) == 2
 
 # TONE FIT
 

@@ -45,12 +45,12 @@ C {lab_pin.sym} 1480 200 0 0 {name=l21 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 1520 170 2 0 {name=l22 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1520 200 2 0 {name=l23 sig_type=std_logic lab=vdd}
 T {10 uA, 25 fingers} 1440 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1760 200 0 0 {name=MO2 W=16 L=2 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1760 200 0 0 {name=MO2 W=22 L=2 nf=22 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 230 2 0 {name=l24 sig_type=std_logic lab=ib2}
 C {lab_pin.sym} 1740 200 0 0 {name=l25 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 1780 170 2 0 {name=l26 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1780 200 2 0 {name=l27 sig_type=std_logic lab=vdd}
-T {6.4 uA, 16 fingers} 1700 245 0 0 0.2 0.2 {}
+T {8.8 uA, 22 fingers: the second OTA at 0.88 times the first, same node voltages} 1700 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2020 200 0 0 {name=MSU W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2040 230 2 0 {name=l28 sig_type=std_logic lab=st}
 C {lab_pin.sym} 2000 200 0 0 {name=l29 sig_type=std_logic lab=enb}
@@ -69,7 +69,7 @@ C {lab_pin.sym} 2520 200 0 0 {name=l37 sig_type=std_logic lab=st}
 C {lab_pin.sym} 2560 230 2 0 {name=l38 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2560 200 2 0 {name=l39 sig_type=std_logic lab=vss}
 T {kick, pulls vp down while the core is off} 2480 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 400 0 0 {name=MEP W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 400 0 0 {name=MEP W=1 L=0.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 430 2 0 {name=l40 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 180 400 0 0 {name=l41 sig_type=std_logic lab=en}
 C {lab_pin.sym} 220 370 2 0 {name=l42 sig_type=std_logic lab=vdd}
@@ -81,7 +81,7 @@ C {lab_pin.sym} 440 400 0 0 {name=l45 sig_type=std_logic lab=en}
 C {lab_pin.sym} 480 430 2 0 {name=l46 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 480 400 2 0 {name=l47 sig_type=std_logic lab=vss}
 T {enable inverter} 400 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 400 0 0 {name=MZP W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 720 400 0 0 {name=MZP W=1 L=0.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 430 2 0 {name=l48 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 700 400 0 0 {name=l49 sig_type=std_logic lab=en}
 C {lab_pin.sym} 740 370 2 0 {name=l50 sig_type=std_logic lab=vdd}

@@ -1,3 +1,4 @@
+from parts import LOGIC_PMOS_L
 from schgen import Sch
 
 s = Sch()
@@ -13,7 +14,7 @@ s.res("RB", "xr", "vss", "vss", L=14.8, w="0p69", comment="about 7 kohm, 10 uA a
 
 # OUTPUTS
 s.pfet("MO1", d="ib1", g="vp", s="vdd", W=25, L=2, nf=25, comment="10 uA, 25 fingers")
-s.pfet("MO2", d="ib2", g="vp", s="vdd", W=16, L=2, nf=16, comment="6.4 uA, 16 fingers")
+s.pfet("MO2", d="ib2", g="vp", s="vdd", W=22, L=2, nf=22, comment="8.8 uA, 22 fingers: the second OTA at 0.88 times the first, same node voltages")
 
 # START-UP
 s.pfet("MSU", d="st", g="enb", s="vdd", W=0.42, L=8, comment="weak pull-up, under 1 uA")
@@ -21,9 +22,9 @@ s.nfet("MSS", d="st", g="vn", s="vss", W=2, L=0.5, comment="sense, overrides the
 s.nfet("MSK", d="vp", g="st", s="vss", W=1, L=0.5, comment="kick, pulls vp down while the core is off")
 
 # POWER-DOWN
-s.pfet("MEP", d="enb", g="en", s="vdd", W=1, L=0.15, comment="enable inverter")
+s.pfet("MEP", d="enb", g="en", s="vdd", W=1, L=LOGIC_PMOS_L, comment="enable inverter")
 s.nfet("MEN", d="enb", g="en", s="vss", W=0.5, L=0.15, comment="enable inverter")
-s.pfet("MZP", d="vp", g="en", s="vdd", W=1, L=0.15, comment="vp to vdd when off")
+s.pfet("MZP", d="vp", g="en", s="vdd", W=1, L=LOGIC_PMOS_L, comment="vp to vdd when off")
 s.nfet("MZN", d="vn", g="enb", s="vss", W=0.5, L=0.15, comment="vn to vss when off")
 s.nfet("MZS", d="st", g="enb", s="vss", W=0.5, L=0.15, comment="st to vss when off")
 
