@@ -29,7 +29,9 @@ def step_settling(time, value, start, own, hold, supply):
     its own phase ends, because that is where the next stage samples it. The
     hold phase's own load steps do not count against it.
     """
-    phase_end = falling_edge(time, own, supply / 2, start)
+    # The phase ends where its clock starts to fall, before the switches that
+    # open on that edge kick the output.
+    phase_end = falling_edge(time, own, 0.9 * supply, start)
     hold_start = measure.rising_edge(time, hold, supply / 2, phase_end)
     hold_end = falling_edge(time, hold, supply / 2, hold_start)
     window = (time >= hold_end - FINAL_WINDOW) & (time <= hold_end)

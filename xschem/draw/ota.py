@@ -12,12 +12,14 @@ s.text(-400, 660, "cmsense and cmsink are joined outside the cell, so that a tes
 s.nfet("MBD", d="ib", g="ib", s="vss", W=7.5, L=2, comment="ib diode, sink density, 10 uA")
 s.nfet("MBP", d="vbp", g="ib", s="vss", W=60, L=2, nf=8, comment="8x ib into vbp diode, so vbp slews its 18 pF of gates in 0.3 us at wake-up")
 s.pfet("MBPD", d="vbp", g="vbp", s="vdd", W=128, L=2, nf=4, comment="pmos unit, 80 uA, L 2 like its mirrors")
+s.pfet("MBM", d="vsink", g="vbp", s="vdd", W=16, L=2, comment="10 uA for the sink diode")
+s.nfet("MBS", d="vsink", g="vsink", s="vss", W=3.75, L=2, comment="twice the density of MBD, so the sinks are half as wide and load the fold node less")
 
 # CASCODE REPLICAS
 s.nfet("MBC", d="vbpc", g="ib", s="vss", W=15, L=2, nf=2, comment="20 uA for vbpc, so it slews its 2.7 pF of cascode gates in 0.2 us at wake-up")
 s.pfet("MBCD", d="vbpc", g="vbpc", s="vdd", W=2, L=1, comment="15x the density of ML, so tp sits their overdrive difference below vdd, tracking the vdsat of MU")
 s.pfet("MBN", d="vbnc", g="vbp", s="vdd", W=16, L=2, comment="10 uA for vbnc")
-s.nfet("MBND", d="vbnc", g="vbnc", s="vss", W=1, L=2.5, comment="15x the density of MK, so the fold node sits at their overdrive difference, tracking the vdsat of the sinks")
+s.nfet("MBND", d="vbnc", g="vbnc", s="vss", W=1, L=2.8, comment="15x the density of MK, so the fold node sits at their overdrive difference, tracking the vdsat of the sinks")
 s.pfet("MBI", d="xcg", g="xcg", s="tail", b="tail", W=1, L=1, lvt=True,
        comment="6x the density of MCP, hung from the tail, so the pair keeps about 0.1 V over vdsat at any input common mode and vt")
 s.nfet("MBJ", d="xcg", g="ib", s="vss", W=3.75, L=2, comment="5 uA, taken from the tail through MBI")
@@ -33,12 +35,12 @@ s.pfet("MCN", d="fp", g="xcg", s="dn", b="tail", W=160, L=0.5, nf=16, lvt=True, 
 
 # FOLDED CASCODE
 for side, fold, out, top in (("P", "fp", "outp", "tp"), ("N", "fn", "outn", "tn")):
-    s.nfet(f"MS{side}", d=fold, g="ib", s="vss", W=217.5, L=2, nf=29, comment="fixed sink, 29x ib, 7.5 um fingers like MBD; one finger over 28 makes up the 4% that its lower vds loses")
+    s.nfet(f"MS{side}", d=fold, g="vsink", s="vss", W=101.25, L=2, nf=27, comment="fixed sink, 27x MBS with 3.75 um fingers like it, for 0.28 mA against 0.22 mA of pair and 0.1 mA of cascode, with 4x ib on MQ")
     s.nfet(f"MQ{side}", d=fold, g="cmsink", s="vss", W=30, L=2, nf=4, comment="cmfb sink, 4x ib: small gate so the sense caps dominate cmsink")
-    s.nfet(f"MK{side}", d=out, g="vbnc", s=fold, W=30, L=0.5, nf=6, comment="gm 1.46 mS at 0.1 mA, fold pole vs gain")
+    s.nfet(f"MK{side}", d=out, g="vbnc", s=fold, W=36, L=0.6, nf=6, comment="gm 1.46 mS at 0.1 mA, fold pole vs gain")
     s.pfet(f"ML{side}", d=out, g="vbpc", s=top, W=160, L=1, nf=16, comment="low vdsat for 1.15 V at vdd 1.7 V")
     s.pfet(f"MU{side}", d=top, g="vbp", s="vdd", W=160, L=2, nf=16, comment="1.25x unit, 0.1 mA")
-    s.cap(f"CO{side}", out, "vss", W=10, L=10, comment="0.2 pF, hold-phase margin of the second OTA at ss_cold")
+    s.cap(f"CO{side}", out, "vss", W=6, L=6, comment="0.2 pF, hold-phase margin of the second OTA at ss_cold")
 
 # CMFB
 for side, out in (("P", "outp"), ("N", "outn")):
@@ -67,6 +69,7 @@ s.text(-400, 700, "s1 and s2 are both high in reset and power-down, so the outpu
 # POWER-DOWN
 s.nfet("MZB", d="ib", g="enb", s="vss", W=0.5, L=0.15, comment="ib to vss when off")
 s.nfet("MZN", d="vbnc", g="enb", s="vss", W=0.5, L=0.15, comment="vbnc to vss when off")
+s.nfet("MZS", d="vsink", g="enb", s="vss", W=0.5, L=0.15, comment="vsink to vss when off")
 s.nfet("MZI", d="xcg", g="enb", s="vss", W=0.5, L=0.15, comment="xcg to vss when off")
 s.pfet("MZP", d="vbp", g="en", s="vdd", W=1, L=LOGIC_PMOS_L, comment="vbp to vdd when off")
 s.pfet("MZC", d="vbpc", g="en", s="vdd", W=1, L=LOGIC_PMOS_L, comment="vbpc to vdd when off")
