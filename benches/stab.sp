@@ -10,7 +10,14 @@ nepsdm OTA loop gain in its integrator's networks, differential and common mode
 * behavioural sources and 1e12 H chokes hold the DC point only. The input
 * chokes keep the OTA's offset from railing the open loop. The cmsense choke
 * gives the control net the switched-capacitor CMFB's own DC law, cmsense =
-* ib + (output common mode - vcm), which its switching sets in operation.
+* ib + (output common mode - vcm), which its switching sets in operation. The
+* law is clamped to 0.2 to 1.5 V: unclamped, it followed ib below ground
+* during the operating-point search, turned on the open refresh switches and
+* held the bias off at ff_hot. The nodesets on the bias lines serve the same
+* search.
+*
+* The operating point prints each OTA's tail, sink, CMFB sink and cascode
+* currents, so that a wrong bias shows beside the margins.
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vcm vcmr 0 0.9

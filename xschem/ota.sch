@@ -73,7 +73,7 @@ C {lab_pin.sym} 2300 170 2 0 {name=l33 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 2260 200 0 0 {name=l34 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 2300 230 2 0 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2300 200 2 0 {name=l36 sig_type=std_logic lab=vss}
-T {15x the density of MK, so the fold node sits at their overdrive difference, tracking the vdsat of the sinks} 2220 245 0 0 0.2 0.2 {}
+T {17x the density of MK, so the fold node sits at their overdrive difference, tracking the vdsat of the sinks} 2220 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2540 200 0 0 {name=MBI W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2560 230 2 0 {name=l37 sig_type=std_logic lab=xcg}
 C {lab_pin.sym} 2520 200 0 0 {name=l38 sig_type=std_logic lab=xcg}
@@ -133,7 +133,7 @@ C {lab_pin.sym} 2300 370 2 0 {name=l73 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 2260 400 0 0 {name=l74 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 2300 430 2 0 {name=l75 sig_type=std_logic lab=fp}
 C {lab_pin.sym} 2300 400 2 0 {name=l76 sig_type=std_logic lab=vss}
-T {gm 1.46 mS at 0.1 mA, fold pole vs gain} 2220 445 0 0 0.2 0.2 {}
+T {L 0.6 for 70 dB at ff_hot, short enough to keep the fold pole 3x the hold crossover} 2220 445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2540 400 0 0 {name=MLP W=160 L=1 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2560 430 2 0 {name=l77 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 2520 400 0 0 {name=l78 sig_type=std_logic lab=vbpc}
@@ -149,7 +149,7 @@ T {1.25x unit, 0.1 mA} 140 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 460 600 0 0 {name=COP model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 460 570 2 0 {name=l85 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 460 630 2 0 {name=l86 sig_type=std_logic lab=vss}
-T {0.2 pF, hold-phase margin of the second OTA at ss_cold} 400 645 0 0 0.2 0.2 {}
+T {72 fF, with CC it sets the hold-phase margin of the second OTA at ss_cold} 400 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 600 0 0 {name=MSN W=101.25 L=2 nf=27 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 570 2 0 {name=l87 sig_type=std_logic lab=fn}
 C {lab_pin.sym} 700 600 0 0 {name=l88 sig_type=std_logic lab=vsink}
@@ -167,7 +167,7 @@ C {lab_pin.sym} 1260 570 2 0 {name=l95 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1220 600 0 0 {name=l96 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 1260 630 2 0 {name=l97 sig_type=std_logic lab=fn}
 C {lab_pin.sym} 1260 600 2 0 {name=l98 sig_type=std_logic lab=vss}
-T {gm 1.46 mS at 0.1 mA, fold pole vs gain} 1180 645 0 0 0.2 0.2 {}
+T {L 0.6 for 70 dB at ff_hot, short enough to keep the fold pole 3x the hold crossover} 1180 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 600 0 0 {name=MLN W=160 L=1 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 630 2 0 {name=l99 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1480 600 0 0 {name=l100 sig_type=std_logic lab=vbpc}
@@ -183,7 +183,7 @@ T {1.25x unit, 0.1 mA} 1700 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 600 0 0 {name=CON model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2020 570 2 0 {name=l107 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 2020 630 2 0 {name=l108 sig_type=std_logic lab=vss}
-T {0.2 pF, hold-phase margin of the second OTA at ss_cold} 1960 645 0 0 0.2 0.2 {}
+T {72 fF, with CC it sets the hold-phase margin of the second OTA at ss_cold} 1960 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2280 600 0 0 {name=CCP model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2280 570 2 0 {name=l109 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 2280 630 2 0 {name=l110 sig_type=std_logic lab=cmsense}

@@ -19,7 +19,7 @@ s.nfet("MBS", d="vsink", g="vsink", s="vss", W=3.75, L=2, comment="twice the den
 s.nfet("MBC", d="vbpc", g="ib", s="vss", W=15, L=2, nf=2, comment="20 uA for vbpc, so it slews its 2.7 pF of cascode gates in 0.2 us at wake-up")
 s.pfet("MBCD", d="vbpc", g="vbpc", s="vdd", W=2, L=1, comment="15x the density of ML, so tp sits their overdrive difference below vdd, tracking the vdsat of MU")
 s.pfet("MBN", d="vbnc", g="vbp", s="vdd", W=16, L=2, comment="10 uA for vbnc")
-s.nfet("MBND", d="vbnc", g="vbnc", s="vss", W=1, L=2.8, comment="15x the density of MK, so the fold node sits at their overdrive difference, tracking the vdsat of the sinks")
+s.nfet("MBND", d="vbnc", g="vbnc", s="vss", W=1, L=2.8, comment="17x the density of MK, so the fold node sits at their overdrive difference, tracking the vdsat of the sinks")
 s.pfet("MBI", d="xcg", g="xcg", s="tail", b="tail", W=1, L=1, lvt=True,
        comment="6x the density of MCP, hung from the tail, so the pair keeps about 0.1 V over vdsat at any input common mode and vt")
 s.nfet("MBJ", d="xcg", g="ib", s="vss", W=3.75, L=2, comment="5 uA, taken from the tail through MBI")
@@ -37,10 +37,10 @@ s.pfet("MCN", d="fp", g="xcg", s="dn", b="tail", W=160, L=0.5, nf=16, lvt=True, 
 for side, fold, out, top in (("P", "fp", "outp", "tp"), ("N", "fn", "outn", "tn")):
     s.nfet(f"MS{side}", d=fold, g="vsink", s="vss", W=101.25, L=2, nf=27, comment="fixed sink, 27x MBS with 3.75 um fingers like it, for 0.28 mA against 0.22 mA of pair and 0.1 mA of cascode, with 4x ib on MQ")
     s.nfet(f"MQ{side}", d=fold, g="cmsink", s="vss", W=30, L=2, nf=4, comment="cmfb sink, 4x ib: small gate so the sense caps dominate cmsink")
-    s.nfet(f"MK{side}", d=out, g="vbnc", s=fold, W=36, L=0.6, nf=6, comment="gm 1.46 mS at 0.1 mA, fold pole vs gain")
+    s.nfet(f"MK{side}", d=out, g="vbnc", s=fold, W=36, L=0.6, nf=6, comment="L 0.6 for 70 dB at ff_hot, short enough to keep the fold pole 3x the hold crossover")
     s.pfet(f"ML{side}", d=out, g="vbpc", s=top, W=160, L=1, nf=16, comment="low vdsat for 1.15 V at vdd 1.7 V")
     s.pfet(f"MU{side}", d=top, g="vbp", s="vdd", W=160, L=2, nf=16, comment="1.25x unit, 0.1 mA")
-    s.cap(f"CO{side}", out, "vss", W=6, L=6, comment="0.2 pF, hold-phase margin of the second OTA at ss_cold")
+    s.cap(f"CO{side}", out, "vss", W=6, L=6, comment="72 fF, with CC it sets the hold-phase margin of the second OTA at ss_cold")
 
 # CMFB
 for side, out in (("P", "outp"), ("N", "outn")):
