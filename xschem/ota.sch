@@ -116,12 +116,12 @@ C {lab_pin.sym} 1480 400 0 0 {name=l62 sig_type=std_logic lab=xcg}
 C {lab_pin.sym} 1520 370 2 0 {name=l63 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 1520 400 2 0 {name=l64 sig_type=std_logic lab=tail}
 T {matches MCP} 1440 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1760 400 0 0 {name=MSP W=101.25 L=2 nf=27 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 400 0 0 {name=MSP W=105 L=2 nf=28 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 370 2 0 {name=l65 sig_type=std_logic lab=fp}
 C {lab_pin.sym} 1740 400 0 0 {name=l66 sig_type=std_logic lab=vsink}
 C {lab_pin.sym} 1780 430 2 0 {name=l67 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1780 400 2 0 {name=l68 sig_type=std_logic lab=vss}
-T {fixed sink, 27x MBS with 3.75 um fingers like it, for 0.28 mA against 0.22 mA of pair and 0.1 mA of cascode, with 4x ib on MQ} 1700 445 0 0 0.2 0.2 {}
+T {fixed sink, 28x MBS with 3.75 um fingers like it: 0.27 mA at tt, so MQ runs near 4x ib and the outputs near vcm} 1700 445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2020 400 0 0 {name=MQP W=30 L=2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2040 370 2 0 {name=l69 sig_type=std_logic lab=fp}
 C {lab_pin.sym} 2000 400 0 0 {name=l70 sig_type=std_logic lab=cmsink}
@@ -150,12 +150,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 460 600 0 0 {name=COP model=cap_mim_m3_1 W=6 L
 C {lab_pin.sym} 460 570 2 0 {name=l85 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 460 630 2 0 {name=l86 sig_type=std_logic lab=vss}
 T {72 fF, with CC it sets the hold-phase margin of the second OTA at ss_cold} 400 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 600 0 0 {name=MSN W=101.25 L=2 nf=27 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 600 0 0 {name=MSN W=105 L=2 nf=28 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 570 2 0 {name=l87 sig_type=std_logic lab=fn}
 C {lab_pin.sym} 700 600 0 0 {name=l88 sig_type=std_logic lab=vsink}
 C {lab_pin.sym} 740 630 2 0 {name=l89 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 600 2 0 {name=l90 sig_type=std_logic lab=vss}
-T {fixed sink, 27x MBS with 3.75 um fingers like it, for 0.28 mA against 0.22 mA of pair and 0.1 mA of cascode, with 4x ib on MQ} 660 645 0 0 0.2 0.2 {}
+T {fixed sink, 28x MBS with 3.75 um fingers like it: 0.27 mA at tt, so MQ runs near 4x ib and the outputs near vcm} 660 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 980 600 0 0 {name=MQN W=30 L=2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1000 570 2 0 {name=l91 sig_type=std_logic lab=fn}
 C {lab_pin.sym} 960 600 0 0 {name=l92 sig_type=std_logic lab=cmsink}

@@ -35,7 +35,7 @@ s.pfet("MCN", d="fp", g="xcg", s="dn", b="tail", W=160, L=0.5, nf=16, lvt=True, 
 
 # FOLDED CASCODE
 for side, fold, out, top in (("P", "fp", "outp", "tp"), ("N", "fn", "outn", "tn")):
-    s.nfet(f"MS{side}", d=fold, g="vsink", s="vss", W=101.25, L=2, nf=27, comment="fixed sink, 27x MBS with 3.75 um fingers like it, for 0.28 mA against 0.22 mA of pair and 0.1 mA of cascode, with 4x ib on MQ")
+    s.nfet(f"MS{side}", d=fold, g="vsink", s="vss", W=105, L=2, nf=28, comment="fixed sink, 28x MBS with 3.75 um fingers like it: 0.27 mA at tt, so MQ runs near 4x ib and the outputs near vcm")
     s.nfet(f"MQ{side}", d=fold, g="cmsink", s="vss", W=30, L=2, nf=4, comment="cmfb sink, 4x ib: small gate so the sense caps dominate cmsink")
     s.nfet(f"MK{side}", d=out, g="vbnc", s=fold, W=36, L=0.6, nf=6, comment="L 0.6 for 70 dB at ff_hot, short enough to keep the fold pole 3x the hold crossover")
     s.pfet(f"ML{side}", d=out, g="vbpc", s=top, W=160, L=1, nf=16, comment="low vdsat for 1.15 V at vdd 1.7 V")
