@@ -18,7 +18,20 @@ vrefn vrefn0 0 0.5
 rrefn vrefn0 vrefn 50
 
 * CLOCK AND CONTROLS
-vclk clk0 0 pulse(0 {vdd} 0 0.3n 0.3n 49.7n 100n)
+* Ten 100 ns cycles, then the step's phase 2 and the next phase 1 and phase 2
+* stretched to 150 ns each, and a last edge that ends that phase 2. Each step
+* then has room to settle in its own phase, so a settling time past 47 ns can
+* be reported, and its final value is read at the end of a hold phase in which
+* the summer's and g bank's sampling transients have died away.
+vclk clk0 0 pwl(
++ 0n 0 0.3n {vdd} 50n {vdd} 50.3n 0 100n 0 100.3n {vdd}
++ 150n {vdd} 150.3n 0 200n 0 200.3n {vdd} 250n {vdd} 250.3n 0
++ 300n 0 300.3n {vdd} 350n {vdd} 350.3n 0 400n 0 400.3n {vdd}
++ 450n {vdd} 450.3n 0 500n 0 500.3n {vdd} 550n {vdd} 550.3n 0
++ 600n 0 600.3n {vdd} 650n {vdd} 650.3n 0 700n 0 700.3n {vdd}
++ 750n {vdd} 750.3n 0 800n 0 800.3n {vdd} 850n {vdd} 850.3n 0
++ 900n 0 900.3n {vdd} 950n {vdd} 950.3n 0 1100n 0 1100.3n {vdd}
++ 1250n {vdd} 1250.3n 0 1400n 0 1400.3n {vdd})
 rclk clk0 clk 100
 ven en0 0 pwl(0 0 100.5n 0 100.8n {vdd})
 ren en0 en 100
@@ -43,7 +56,7 @@ xsum vdd 0 x1p x1n x2p x2n vcm vcm vcm sump sumn ph1d ph1db ph2d ph2db rstc rstc
 + a0 a1 a2 a3 a4 aneg summer
 
 .save v(x1p) v(x1n) v(x2p) v(x2n) v(ph1) v(ph2)
-.tran 0.05n 1.11u 850n 0.2n
+.tran 0.05n 1.41u 850n 0.2n
 .control
 set num_threads=1
 run

@@ -100,16 +100,24 @@ def test_settling_against_given_final():
 
 # SETTLE BENCH
 
-def settle_file(folder, tau1, tau2, size1=0.18, size2=0.37):
-    """A settle.txt with phase 1 high from 1.5 to 48.5 ns of every 100 ns and phase 2 from 51.5 to 98.5 ns."""
-    time = np.arange(0, 1.11e-6, 0.05e-9)
+def settle_file(folder, tau1, tau2, size1=0.18, size2=0.37, stretched=False):
+    """A settle.txt with phase 1 high from 1.5 to 48.5 ns of every 100 ns and phase 2 from 51.5 to 98.5 ns.
+
+    Stretched, the phases from 950 ns on last 150 ns each, as in the settle testbench.
+    """
+    time = np.arange(0, 1.41e-6 if stretched else 1.11e-6, 0.05e-9)
     cycle = (time * 1e9) % 100
-    ph1 = np.where((cycle > 1.5) & (cycle < 48.5), 1.8, 0.0)
-    ph2 = np.where((cycle > 51.5) & (cycle < 98.5), 1.8, 0.0)
+    ph1 = (cycle > 1.5) & (cycle < 48.5)
+    ph2 = (cycle > 51.5) & (cycle < 98.5)
+    if stretched:
+        late = time > 950e-9
+        ph1[late] = (time[late] > 1101.5e-9) & (time[late] < 1248.5e-9)
+        ph2[late] = ((time[late] > 951.5e-9) & (time[late] < 1098.5e-9)) | ((time[late] > 1251.5e-9) & (time[late] < 1398.5e-9))
+    start2 = 1101.5e-9 if stretched else 1001.5e-9
     x1 = np.where(time < 951.5e-9, 0.0, size1 * (1 - np.exp(-np.clip(time - 951.5e-9, 0, None) / tau1)))
-    x2 = np.where(time < 1001.5e-9, 0.0, size2 * (1 - np.exp(-np.clip(time - 1001.5e-9, 0, None) / tau2)))
+    x2 = np.where(time < start2, 0.0, size2 * (1 - np.exp(-np.clip(time - start2, 0, None) / tau2)))
     path = folder / "settle.txt"
-    np.savetxt(path, np.column_stack([time, x1, time, x2, time, ph1, time, ph2]))
+    np.savetxt(path, np.column_stack([time, x1, time, x2, time, 1.8 * ph1, time, 1.8 * ph2]))
     return path
 
 
@@ -138,6 +146,13 @@ def test_settle_file_ignores_the_hold_phase_load_step(tmp_path):
     table[:, 1] += kick
     np.savetxt(path, table)
     assert settle.figures(path, 1.8)["t_settle1_ns"] == pytest.approx(4 * np.log(1e3), rel=0.01)
+
+
+def test_settle_file_reports_past_47_ns_in_a_stretched_phase(tmp_path):
+    result = settle.figures(settle_file(tmp_path, 9e-9, 4e-9, stretched=True), 1.8)
+    assert result["t_settle1_ns"] == pytest.approx(9 * np.log(1e3), rel=0.01)
+    assert result["t_settle_ns"] == pytest.approx(9 * np.log(1e3), rel=0.01)
+    assert result["t_settle2_ns"] == pytest.approx(4 * np.log(1e3), rel=0.01)
 
 
 def test_settle_file_first_only(tmp_path):
