@@ -92,13 +92,13 @@ C {lab_pin.sym} 440 400 0 0 {name=l46 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 480 370 2 0 {name=l47 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 480 400 2 0 {name=l48 sig_type=std_logic lab=vdd}
 T {tail, 5.5x the 80 uA unit: 0.44 mA} 400 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 400 0 0 {name=MIP W=280 L=0.5 nf=28 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 400 0 0 {name=MIP W=420 L=0.5 nf=28 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 740 430 2 0 {name=l49 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 700 400 0 0 {name=l50 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 740 370 2 0 {name=l51 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 740 400 2 0 {name=l52 sig_type=std_logic lab=vdd}
-T {gm 2.9 mS at 0.22 mA, lvt for ss_cold headroom, L 0.5 for ro} 660 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 400 0 0 {name=MIN W=280 L=0.5 nf=28 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {15 um fingers, wide for gm at 0.22 mA; lvt for ss_cold headroom, L 0.5 for ro} 660 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 400 0 0 {name=MIN W=420 L=0.5 nf=28 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1000 430 2 0 {name=l53 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 960 400 0 0 {name=l54 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1000 370 2 0 {name=l55 sig_type=std_logic lab=tail}

@@ -26,9 +26,9 @@ s.nfet("MBJ", d="xcg", g="ib", s="vss", W=3.75, L=2, comment="5 uA, taken from t
 
 # INPUT PAIR
 s.pfet("MT", d="tail", g="vbp", s="vdd", W=704, L=2, nf=44, comment="tail, 5.5x the 80 uA unit: 0.44 mA")
-s.pfet("MIP", d="dp", g="inp", s="tail", b="vdd", W=280, L=0.5, nf=28, lvt=True,
-       comment="gm 2.9 mS at 0.22 mA, lvt for ss_cold headroom, L 0.5 for ro")
-s.pfet("MIN", d="dn", g="inn", s="tail", b="vdd", W=280, L=0.5, nf=28, lvt=True, comment="matches MIP")
+s.pfet("MIP", d="dp", g="inp", s="tail", b="vdd", W=420, L=0.5, nf=28, lvt=True,
+       comment="15 um fingers, wide for gm at 0.22 mA; lvt for ss_cold headroom, L 0.5 for ro")
+s.pfet("MIN", d="dn", g="inn", s="tail", b="vdd", W=420, L=0.5, nf=28, lvt=True, comment="matches MIP")
 s.pfet("MCP", d="fn", g="xcg", s="dp", b="tail", W=160, L=0.5, nf=16, lvt=True,
        comment="input cascode, keeps the fold node high-impedance")
 s.pfet("MCN", d="fp", g="xcg", s="dn", b="tail", W=160, L=0.5, nf=16, lvt=True, comment="matches MCP")
