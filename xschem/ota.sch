@@ -68,18 +68,18 @@ C {lab_pin.sym} 2000 200 0 0 {name=l30 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2040 170 2 0 {name=l31 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2040 200 2 0 {name=l32 sig_type=std_logic lab=vdd}
 T {10 uA for vbnc} 1960 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2280 200 0 0 {name=MBND W=1 L=2.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2280 200 0 0 {name=MBND W=1 L=2.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2300 170 2 0 {name=l33 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 2260 200 0 0 {name=l34 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 2300 230 2 0 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2300 200 2 0 {name=l36 sig_type=std_logic lab=vss}
-T {16x the density of MK, so the fold node sits at their overdrive difference, tracking the vdsat of the sinks} 2220 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2540 200 0 0 {name=MBI W=1.3 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {17x the density of MK, so the fold node sits at their overdrive difference, tracking the vdsat of the sinks} 2220 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2540 200 0 0 {name=MBI W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2560 230 2 0 {name=l37 sig_type=std_logic lab=xcg}
 C {lab_pin.sym} 2520 200 0 0 {name=l38 sig_type=std_logic lab=xcg}
 C {lab_pin.sym} 2560 170 2 0 {name=l39 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 2560 200 2 0 {name=l40 sig_type=std_logic lab=tail}
-T {5x the density of MCP, hung from the tail, so the pair and MCP both keep 60 mV or more over vdsat at any input common mode and vt} 2480 245 0 0 0.2 0.2 {}
+T {6x the density of MCP, hung from the tail, so the pair keeps about 0.1 V over vdsat at any input common mode and vt} 2480 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=MBJ W=3.75 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 370 2 0 {name=l41 sig_type=std_logic lab=xcg}
 C {lab_pin.sym} 180 400 0 0 {name=l42 sig_type=std_logic lab=ib}

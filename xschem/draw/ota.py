@@ -19,9 +19,9 @@ s.nfet("MBS", d="vsink", g="vsink", s="vss", W=3.75, L=2, comment="twice the den
 s.nfet("MBC", d="vbpc", g="ib", s="vss", W=15, L=2, nf=2, comment="20 uA for vbpc, so it slews its 2.7 pF of cascode gates in 0.2 us at wake-up")
 s.pfet("MBCD", d="vbpc", g="vbpc", s="vdd", W=2, L=1, comment="15x the density of ML, so tp sits their overdrive difference below vdd, tracking the vdsat of MU")
 s.pfet("MBN", d="vbnc", g="vbp", s="vdd", W=16, L=2, comment="10 uA for vbnc")
-s.nfet("MBND", d="vbnc", g="vbnc", s="vss", W=1, L=2.6, comment="16x the density of MK, so the fold node sits at their overdrive difference, tracking the vdsat of the sinks")
-s.pfet("MBI", d="xcg", g="xcg", s="tail", b="tail", W=1.3, L=1, lvt=True,
-       comment="5x the density of MCP, hung from the tail, so the pair and MCP both keep 60 mV or more over vdsat at any input common mode and vt")
+s.nfet("MBND", d="vbnc", g="vbnc", s="vss", W=1, L=2.8, comment="17x the density of MK, so the fold node sits at their overdrive difference, tracking the vdsat of the sinks")
+s.pfet("MBI", d="xcg", g="xcg", s="tail", b="tail", W=1, L=1, lvt=True,
+       comment="6x the density of MCP, hung from the tail, so the pair keeps about 0.1 V over vdsat at any input common mode and vt")
 s.nfet("MBJ", d="xcg", g="ib", s="vss", W=3.75, L=2, comment="5 uA, taken from the tail through MBI")
 
 # INPUT PAIR
