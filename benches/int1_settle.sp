@@ -1,30 +1,8 @@
 nepsdm first integrator step with the g bank at its largest code
-* As the settle testbench, with setting 15's c bank and summer codes but all
-* seven g bits high, so the g bank loads the first OTA's virtual grounds with
-* its full 127 units a side while x1 steps.
-
-.include ../spice/resonator.sp
-.include settings.sp
-
-* SUPPLY AND REFERENCES
-vdd vdd 0 {vdd}
-vvcm vcm0 0 0.9
-rvcm vcm0 vcm 50
-vvcmi vcmi0 0 0.45
-rvcmi vcmi0 vcmi 50
-vrefp vrefp0 0 1.3
-rrefp vrefp0 vrefp 50
-vrefn vrefn0 0 0.5
-rrefn vrefn0 vrefn 50
-
-* CLOCK AND CONTROLS
-vclk clk0 0 pulse(0 {vdd} 0 0.3n 0.3n 49.7n 100n)
-rclk clk0 clk 100
-ven en0 0 pwl(0 0 100.5n 0 100.8n {vdd})
-ren en0 en 100
-vrst rst0 0 0
-rrst rst0 rst 1k
-xset vdd 0 s0 s1 s2 s3 s4 s5 s6 c0 c1 c2 a0 a1 a2 a3 a4 aneg setting15
+* Setting 15's c bank and summer codes with all seven g bits high, so the g
+* bank loads the first OTA's virtual grounds with its 127 units a side.
+.subckt stepcodes vdd vss g0 g1 g2 g3 g4 g5 g6 c0 c1 c2 a0 a1 a2 a3 a4 aneg
+xs vdd vss s0 s1 s2 s3 s4 s5 s6 c0 c1 c2 a0 a1 a2 a3 a4 aneg setting15
 rg0 g0 vdd 1k
 rg1 g1 vdd 1k
 rg2 g2 vdd 1k
@@ -32,28 +10,5 @@ rg3 g3 vdd 1k
 rg4 g4 vdd 1k
 rg5 g5 vdd 1k
 rg6 g6 vdd 1k
-rq0 q0 vdd 1k
-rq1 q1 vdd 1k
-rq2 q2 0 1k
-rq3 q3 0 1k
-rq4 q4 0 1k
-rq5 q5 0 1k
-rq6 q6 0 1k
-
-* BLOCKS
-xbias vdd 0 en ib1 ib2 bias
-xclk vdd 0 clk en rst ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db lat rstc rstcb clkgen
-xres vdd 0 vcm vcm x1p x1n x2p x2n vcm vcmi vrefp vrefn vrefp vrefn vcm vcm ib1 ib2 en
-+ ph1 ph2 ph1d ph1db ph2d ph2db rstc rstcb 0 q0 q1 q2 q3 q4 q5 q6 0 0 0 0 0 0 0
-+ g0 g1 g2 g3 g4 g5 g6 c0 c1 c2 resonator
-xsum vdd 0 x1p x1n x2p x2n vcm vcm vcm sump sumn ph1d ph1db ph2d ph2db rstc rstcb 0
-+ a0 a1 a2 a3 a4 aneg summer
-
-.save v(x1p) v(x1n) v(x2p) v(x2n) v(ph1) v(ph2)
-.tran 0.05n 1.06u 850n
-.control
-set num_threads=1
-run
-wrdata settle.txt v(x1p)-v(x1n) v(x2p)-v(x2n) v(ph1) v(ph2)
-.endc
-.end
+.ends
+.include step.sp

@@ -13,13 +13,19 @@ xdac vdd vss vgp vgn vrefp vrefn vrefpc vrefnc vcmi ph1 ph2 ph1d ph1db ph2d ph2d
 + q0 q1 q2 q3 q4 q5 q6 k0 k1 k2 k3 k4 k5 k6 dac
 
 * WIRE LOADS
-* Virtual grounds: top-plate vias and the switches' routing, about 40 fF a side.
-xwgp vgp vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
-xwgn vgn vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+* Virtual grounds: the input branch's and DAC's top-plate vias and switch
+* routing, about 20 fF a side; the g bank's share is in its extraction.
+xwgp vgp vss sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9
+xwgn vgn vss sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9
+* C_i1 plate fringe. A drawn unit carries about 0.59 fF more between its
+* plates than the model's area gives (the extracted g bank), so C_i1's 91
+* units get 54 fF to keep g and c1 as drawn units of both will set them.
+xwip vgp outp sky130_fd_pr__cap_mim_m3_1 w=4.76 l=4.76
+xwin vgn outn sky130_fd_pr__cap_mim_m3_1 w=4.76 l=4.76
 * Outputs: routing to the c bank and the summer, about 60 fF a side.
 xwop outp vss sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
 xwon outn vss sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
-* Bottom plates of the g bank, which x2 drives: 5% of 1.4 pF plus routing, about 90 fF a side.
-xwxp x2p vss sky130_fd_pr__cap_mim_m3_1 w=6.6 l=6.6
-xwxn x2n vss sky130_fd_pr__cap_mim_m3_1 w=6.6 l=6.6
+* Routing from x2 to the g bank, about 20 fF a side; its bottom plates are in its extraction.
+xwxp x2p vss sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9
+xwxn x2n vss sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9
 .ends
