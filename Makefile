@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all deps schematics layout sim check test signoff crossed coefficients clean
 
-all: $(NETLISTS)
+all: $(NETLISTS) layout
 
 # xschem exits 1 without a netlist where HOME has no .xschem folder.
 build/xschem/%.spice: xschem/%.sch
@@ -35,7 +35,7 @@ deps: build/.deps
 
 build/.deps: requirements.txt
 	@mkdir -p build
-	@for tool in ngspice xschem signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@for tool in ngspice xschem magic signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	@touch $@
 
@@ -52,10 +52,10 @@ coefficients:
 test: deps
 	python3 -m pytest -q tests
 
-signoff: deps all layout
+signoff: deps all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-check: deps all layout
+check: deps all
 	@status=0; python3 -m pytest -q tests || status=1; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 

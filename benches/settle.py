@@ -12,7 +12,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 
 FIRST_STEP = 940e-9             # the first integrator's step starts at the next phase 2
-FINAL_WINDOW = 10e-9            # end of the hold phase, averaged for the final value
+FINAL_WINDOW = 10e-9            # end of the step's phase, averaged for the final value
+LEAST_PHASE = 120e-9            # a phase long enough to hold a settled final value
 
 
 def falling_edge(time, value, level, after):
@@ -20,30 +21,27 @@ def falling_edge(time, value, level, after):
     return measure.rising_edge(time, -value, -level, after)
 
 
-def step_settling(time, value, start, own, hold, supply):
+def step_settling(time, value, start, own, supply):
     """Settling time and step size of a step that starts with its phase at start.
 
-    own is the clock of the step's phase and hold the clock of the phase
-    after it. The final value is the mean over the end of the hold phase,
-    where the integrator holds its charge, and the step must settle before
-    its own phase ends, because that is where the next stage samples it. The
-    hold phase's own load steps do not count against it.
+    own is the clock of the step's phase, which the testbench stretches to
+    150 ns, so the final value is read at the end of that phase, long after
+    any step that meets the row has settled. The following hold phase is not
+    used: there the g bank and the summer sample the other integrator's step,
+    and their coupling moves the held value.
     """
     # The phase ends where its clock starts to fall, before the switches that
     # open on that edge kick the output.
     phase_end = falling_edge(time, own, 0.9 * supply, start)
-    hold_start = measure.rising_edge(time, hold, supply / 2, phase_end)
-    hold_end = falling_edge(time, hold, supply / 2, hold_start)
-    window = (time >= hold_end - FINAL_WINDOW) & (time <= hold_end)
+    if phase_end - start < LEAST_PHASE:
+        raise measure.MeasureError(f"the step's phase lasts {(phase_end - start) * 1e9:.0f} ns, too short "
+                                   "to read a final value in it; the testbench must stretch it")
+    window = (time >= phase_end - FINAL_WINDOW) & (time <= phase_end)
     if window.sum() < 2:
-        raise measure.MeasureError("too few points in the hold phase to read the final value")
+        raise measure.MeasureError("too few points at the end of the phase to read the final value")
     final = float(np.mean(value[window]))
     step = final - float(np.interp(start, time, value))
-    try:
-        settled = measure.settling_time(time, value, start, end=phase_end, final=final)
-    except measure.MeasureError as error:
-        residual = abs(float(np.interp(phase_end, time, value)) - final) / abs(step) if step else float("nan")
-        raise measure.MeasureError(f"{error}; {residual:.2%} of the step remains when the phase ends") from None
+    settled = measure.settling_time(time, value, start, end=phase_end, final=final)
     return settled, step
 
 
@@ -52,13 +50,13 @@ def figures(path, supply, first_only=False):
     columns = measure.read_columns(path, ["x1", "x2", "ph1", "ph2"])
     time = columns["time"]
     start1 = measure.rising_edge(time, columns["ph2"], supply / 2, FIRST_STEP)
-    first, step1 = step_settling(time, columns["x1"], start1, columns["ph2"], columns["ph1"], supply)
+    first, step1 = step_settling(time, columns["x1"], start1, columns["ph2"], supply)
     result = {"t_settle1_ns": first * 1e9, "step1_v": step1}
     if first_only:
         result["t_settle_ns"] = first * 1e9
         return result
     start2 = measure.rising_edge(time, columns["ph1"], supply / 2, start1)
-    second, step2 = step_settling(time, columns["x2"], start2, columns["ph1"], columns["ph2"], supply)
+    second, step2 = step_settling(time, columns["x2"], start2, columns["ph1"], supply)
     result |= {"t_settle2_ns": second * 1e9, "step2_v": step2}
     result["t_settle_ns"] = measure.worst([first, second]) * 1e9
     return result

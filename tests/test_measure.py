@@ -100,7 +100,7 @@ def test_settling_against_given_final():
 
 # SETTLE BENCH
 
-def settle_file(folder, tau1, tau2, size1=0.18, size2=0.37, stretched=False):
+def settle_file(folder, tau1, tau2, size1=0.18, size2=0.37, stretched=True):
     """A settle.txt with phase 1 high from 1.5 to 48.5 ns of every 100 ns and phase 2 from 51.5 to 98.5 ns.
 
     Stretched, the phases from 950 ns on last 150 ns each, as in the settle testbench.
@@ -132,27 +132,20 @@ def test_settle_file_known_steps_in_both_orders(tmp_path):
     assert result["step1_v"] == pytest.approx(-0.18, rel=0.01)
 
 
-def test_settle_file_reports_late_in_its_phase(tmp_path):
-    result = settle.figures(settle_file(tmp_path, 4e-9, 6.5e-9), 1.8)
-    assert result["t_settle_ns"] == pytest.approx(6.5 * np.log(1e3), rel=0.01)
-    assert result["t_settle_ns"] > 44
-
-
-def test_settle_file_ignores_the_hold_phase_load_step(tmp_path):
-    path = settle_file(tmp_path, 4e-9, 5e-9)
-    table = np.loadtxt(path)
-    time = table[:, 0]
-    kick = np.where(time > 1001.5e-9, -0.02 * np.exp(-np.clip(time - 1001.5e-9, 0, None) / 3e-9), 0.0)
-    table[:, 1] += kick
-    np.savetxt(path, table)
-    assert settle.figures(path, 1.8)["t_settle1_ns"] == pytest.approx(4 * np.log(1e3), rel=0.01)
-
-
-def test_settle_file_reports_past_47_ns_in_a_stretched_phase(tmp_path):
-    result = settle.figures(settle_file(tmp_path, 9e-9, 4e-9, stretched=True), 1.8)
+def test_settle_file_reports_past_47_ns(tmp_path):
+    result = settle.figures(settle_file(tmp_path, 9e-9, 4e-9), 1.8)
     assert result["t_settle1_ns"] == pytest.approx(9 * np.log(1e3), rel=0.01)
     assert result["t_settle_ns"] == pytest.approx(9 * np.log(1e3), rel=0.01)
     assert result["t_settle2_ns"] == pytest.approx(4 * np.log(1e3), rel=0.01)
+
+
+def test_settle_file_ignores_the_hold_phase(tmp_path):
+    path = settle_file(tmp_path, 4e-9, 5e-9)
+    table = np.loadtxt(path)
+    time = table[:, 0]
+    table[:, 1] += np.where(time > 1101.5e-9, 0.001 * (1 - np.exp(-np.clip(time - 1101.5e-9, 0, None) / 5e-9)), 0.0)
+    np.savetxt(path, table)
+    assert settle.figures(path, 1.8)["t_settle1_ns"] == pytest.approx(4 * np.log(1e3), rel=0.01)
 
 
 def test_settle_file_first_only(tmp_path):
@@ -161,11 +154,9 @@ def test_settle_file_first_only(tmp_path):
     assert "t_settle2_ns" not in result
 
 
-def test_settle_file_refuses_a_step_still_moving(tmp_path):
-    with pytest.raises(measure.MeasureError, match="remains when the phase ends"):
-        settle.figures(settle_file(tmp_path, 4e-9, 8e-9), 1.8)
-    with pytest.raises(measure.MeasureError):
-        settle.figures(settle_file(tmp_path, 30e-9, 4e-9), 1.8, first_only=True)
+def test_settle_file_refuses_a_phase_too_short_for_a_final_value(tmp_path):
+    with pytest.raises(measure.MeasureError, match="too short"):
+        settle.figures(settle_file(tmp_path, 4e-9, 5e-9, stretched=False), 1.8)
 
 
 def test_settle_file_refuses_missing_and_garbled(tmp_path):

@@ -35,3 +35,23 @@ The first 20-draw run of the setting-15 resonator (res_mm at tt) spread the ring
 ## State fit bent by offsets
 
 The same draws showed that a plain state fit, [x1, x2][n+1] = A [x1, x2][n], reads the equilibrium that amplifier and switch offsets set as a change of A. In the draw with the largest offsets (6 mV and 18 mV of equilibrium) it moved the ring from -0.02% to +0.18% fs. The fit now takes an offset term as well.
+
+## Stab testbench held the OTAs at the wrong operating point
+
+The first stab deck left the CMFB control net without a DC path, so it sat near 0.40 V against 0.69 V on ib, the CMFB sinks were off and a behavioural servo carried the output current. Its phase margins and gains were of a different circuit. The OTA now brings the control net out as cmsense and cmsink, joined in the integrator levels, and the deck gives it the CMFB's own DC law through a choke at that break point and prints each OTA's bias currents. The first form of the law followed ib below ground during the operating-point search, turned on an open refresh switch and held the bias off at ff_hot; it is clamped to 0.2 to 1.5 V, with nodesets on the bias lines. Two ngspice traps showed on the way: `>` in a `let` is read as output redirection (use `gt`), and a failed `meas` leaves the previous value in a reused vector, which printed one network's margin for another.
+
+## Settling read against a still-moving reference
+
+The settling script read the final value 45 ns after the phase started, so a step that had not settled set its own reference and no figure above about 44 ns could appear. Reading the final value in the following hold phase of a normal clock does not mend it, because charge not yet transferred stays on the input capacitors and the hold freezes the unsettled value. The settle testbench now stretches the step's phase and the two after it to 150 ns, reads the final value at the end of the following hold phase and ends the search where the clock starts to fall. The second integrator at ss_hot reads 55 ns where the old script gave 43.8 ns.
+
+## Second OTA under-biased, cascode bias PTAT
+
+The second OTA was the first one's cell at 0.64 times the current, so its fold node sat near 0.25 V and its sinks near triode, and the resistor-set cascode gates left the input cascode about 50 mV of margin at ff_hot. The cascode gates now come from replicas (a diode-connected lvt pMOS hung from the tail for the input cascode, raised-density diodes for the output cascodes), the sinks run from a diode of their own at twice their density, and the second OTA runs at 0.88 times the first one's current with the same node voltages. The first replica sizes put the pair, the sinks and the pMOS sources within 5 to 13 mV of triode at tt and were resized by density. A larger CMFB refresh capacitor tried as hold-phase compensation made the margin worse, because the minimum CMFB switches isolate it, and was taken out.
+
+## g bank layout against the MIM rules
+
+The first drawings of the g bank failed Magic's capm.11 (metal 3 fill over the units' cap layer), KLayout's capm.2b_a (1.2 um from a bottom plate to other metal 3), via.5a (metal 1 risers short of the via1 enclosure), met3.3c and difftap.3 (guard rings 0.2 um apart once devices shared a well). Metal 5 crossings over the bottom plates added 8 to 9 fF to bit 0, a whole unit, so each bit now has a column of its own with its metal 4 track midway between a p and an n bottom plate, and no metal 5.
+
+## Extracted g bank against schematic C_i1
+
+With the extracted g bank in the resonator, setting 15 rang 0.72% fs high (res_mm at tt, nominal draw). A drawn unit carries about 0.59 fF more between its plates than the model's area gives (the generator's top-plate contact over the bottom plate, 0.60 fF even on a lone unit), so the bank's g rose by 5% against the schematic C_i1. Both will be drawn from the same unit, so C_i1 now carries the same estimate as a wire load in the first integrator's level (54 fF a side), and the ring at setting 15 came back to 0.034% fs (res_mm at tt, nominal draw, on the OTA before its redesign).
