@@ -1,8 +1,8 @@
 nepsdm comparator input offset, one mismatch sample
 * A slow differential ramp (0.3 mV a clock) on the signal pair against equal
 * references; the offset is the input at the first decision that gives q = 1.
-* A 0.1 ns step is needed: at 0.5 ns the coarse clock edge alone shows about
-* 2 mV of false offset.
+* Fixed steps of 0.5 ns gave about 2 mV of false offset on the coarse clock
+* edge, so the edges get their steps from the truncation error.
 
 .param vmid=0.9 span=30m tramp=10.02u
 
@@ -31,8 +31,10 @@ x1 vdd 0 sigp sign refp refn clk rst q qb strongarm
 xcq q 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 xcqb qb 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 
-.tran 0.1n 10.02u
+.save v(vdd) v(q)
+.tran 0.1n 10.02u 0 10n
 .control
+set num_threads=1
 run
 meas tran vd find v(vdd) at=1n
 let half = 0.5*vd

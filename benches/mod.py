@@ -18,6 +18,7 @@ import netlist  # noqa: E402
 
 INPUT_FS = 0.25
 SETTING = 0
+MAX_STEP = 10e-9                # the truncation error places the steps; the edges need far less
 
 
 def deck(folder):
@@ -32,9 +33,12 @@ xs vdd vss g0 g1 g2 g3 g4 g5 g6 c0 c1 c2 a0 a1 a2 a3 a4 aneg setting{SETTING}
 .ends
 .param dc_fs={INPUT_FS} amp_fs=0 fin=1Meg
 .include {ROOT}/benches/modulator.sp
-.tran 1n {stop * 1e9:.0f}n
+{modulator.save_card()}
+.tran 1n {stop * 1e9:.0f}n 0 {MAX_STEP * 1e9:.0f}n
 .control
+set num_threads=1
 run
+rusage all
 {modulator.save_line()}
 .endc
 .end

@@ -5,9 +5,13 @@ xs vdd vss g0 g1 g2 g3 g4 g5 g6 c0 c1 c2 a0 a1 a2 a3 a4 aneg setting15
 .param dc_fs=0 amp_fs=0.5 fin=2.5Meg
 .include modulator.sp
 
-.tran 1n 31u
+.save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.sump) v(xdut.sumn) v(xdut.rstc)
+.save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) i(vdd)
+.tran 1n 31u 0 10n
 .control
+set num_threads=1
 run
+rusage all
 meas tran idd_avg avg i(vdd) from=900n to=30.9u
 let idd_ma = -idd_avg * 1000
 print idd_ma

@@ -14,6 +14,12 @@ V_AT = 90e-9                    # code held in phase 2
 X1_AT = 97e-9                   # end of phase 2, first integrator settled
 
 
+def save_card():
+    """The .save card of exactly the nodes that save_line() writes."""
+    return (".save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.sump) v(xdut.sumn) "
+            "v(xdut.rstc) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)")
+
+
 def save_line():
     """The ngspice wrdata line that writes what cycles() reads."""
     return ("wrdata modulator.txt v(xdut.x1p)-v(xdut.x1n) v(xdut.x2p)-v(xdut.x2n) v(xdut.sump)-v(xdut.sumn) "

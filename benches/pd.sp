@@ -7,9 +7,12 @@ xs vdd vss g0 g1 g2 g3 g4 g5 g6 c0 c1 c2 a0 a1 a2 a3 a4 aneg setting15
 
 .param en_at=10u
 
-.tran 1n 3u
+.save i(vdd)
+.tran 1n 3u 0 10n
 .control
+set num_threads=1
 run
+rusage all
 meas tran idd_pd avg i(vdd) from=2u to=3u
 let ipd_ua = -idd_pd * 1e6
 print ipd_ua

@@ -38,8 +38,11 @@ xres vdd 0 inp inn x1p x1n x2p x2n vcm vcmi vcm vcm vcm vcm vcm vcm ib1 ib2 en
 xsum vdd 0 x1p x1n x2p x2n inp inn vcm sump sumn ph1d ph1db ph2d ph2db rstc rstcb 0
 + a0 a1 a2 a3 a4 aneg summer
 
-.tran 1n 21.3u
+.save v(x1p) v(x1n) v(rstc)
+.tran 1n 21.3u 0 10n
 .control
+set num_threads=1
 run
+rusage all
 wrdata ring.txt v(x1p)-v(x1n) v(rstc)
 .endc

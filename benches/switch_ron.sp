@@ -30,12 +30,14 @@ xwgn vgn 0 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
 rop outp vcm 1k
 ron outn vcm 1k
 
+.save v(xdut.botp)
 .control
+set num_threads=1
 let worst = 0
 foreach level 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3
   alterparam level = $level
   reset
-  tran 0.01n 40n
+  tran 0.01n 40n 0 2n
   let target = $level + 0.00632
   meas tran t63 when v(xdut.botp)=$&target rise=1
   let tau = (t63 - 5.01n) * 1e9

@@ -5,9 +5,9 @@ nepsdm wake-up from enable, DC setting, +0.25 FS
 .include ../spice/quantizer.sp
 .include settings.sp
 
-* Gear integration: with trapezoidal steps of 0.5 to 1 ns the comparators'
-* regeneration is integrated coarsely and gives bubble codes.
-.option method=gear
+* Trapezoidal integration. Bubble codes from trapezoidal steps came with a step
+* fixed at 0.5 to 1 ns; with a free step the truncation error places about 30
+* points a nanosecond on each edge, and Gear needs 1.7 times the points.
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
@@ -48,9 +48,13 @@ xsum vdd 0 x1p x1n x2p x2n inp inn vcm sump sumn ph1d ph1db ph2d ph2db rstc rstc
 + a0 a1 a2 a3 a4 aneg summer
 xq vdd 0 sump sumn vrefp vrefn en lat rstc q0 q1 q2 q3 q4 q5 q6 quantizer
 
-.tran 1n 5.1u
+.save i(vib1) i(vib2) v(x1p) v(x1n) v(x2p) v(x2n) v(sump) v(sumn) v(rstc)
+.save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)
+.tran 1n 5.1u 0 10n
 .control
+set num_threads=1
 run
+rusage all
 wrdata wake.txt i(vib1) i(vib2) v(x1p)-v(x1n) v(x2p)-v(x2n) v(sump)-v(sumn) v(rstc) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)
 .endc
 .end

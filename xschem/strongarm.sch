@@ -121,13 +121,13 @@ C {lab_pin.sym} 2260 400 0 0 {name=l66 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 2300 430 2 0 {name=l67 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2300 400 2 0 {name=l68 sig_type=std_logic lab=vss}
 T {holds na low in reset} 2220 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2540 400 0 0 {name=M15 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2540 400 0 0 {name=M15 W=1 L=0.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2560 430 2 0 {name=l69 sig_type=std_logic lab=pa}
 C {lab_pin.sym} 2520 400 0 0 {name=l70 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 2560 370 2 0 {name=l71 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2560 400 2 0 {name=l72 sig_type=std_logic lab=vdd}
 T {series pair, 2x for stack} 2480 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 600 0 0 {name=M16 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 600 0 0 {name=M16 W=1 L=0.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 630 2 0 {name=l73 sig_type=std_logic lab=na}
 C {lab_pin.sym} 180 600 0 0 {name=l74 sig_type=std_logic lab=oa}
 C {lab_pin.sym} 220 570 2 0 {name=l75 sig_type=std_logic lab=pa}
@@ -145,13 +145,13 @@ C {lab_pin.sym} 700 600 0 0 {name=l82 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 740 630 2 0 {name=l83 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 600 2 0 {name=l84 sig_type=std_logic lab=vss}
 T {matches M14} 660 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 980 600 0 0 {name=M19 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 980 600 0 0 {name=M19 W=1 L=0.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1000 630 2 0 {name=l85 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 960 600 0 0 {name=l86 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 1000 570 2 0 {name=l87 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1000 600 2 0 {name=l88 sig_type=std_logic lab=vdd}
 T {matches M15} 920 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 600 0 0 {name=M20 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 600 0 0 {name=M20 W=1 L=0.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 630 2 0 {name=l89 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1220 600 0 0 {name=l90 sig_type=std_logic lab=ob}
 C {lab_pin.sym} 1260 570 2 0 {name=l91 sig_type=std_logic lab=pb}
@@ -175,19 +175,19 @@ C {lab_pin.sym} 2000 600 0 0 {name=l102 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 2040 630 2 0 {name=l103 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2040 600 2 0 {name=l104 sig_type=std_logic lab=vss}
 T {reset pull-down} 1960 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2280 600 0 0 {name=M24 W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2280 600 0 0 {name=M24 W=1.5 L=0.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2300 630 2 0 {name=l105 sig_type=std_logic lab=sp1}
 C {lab_pin.sym} 2260 600 0 0 {name=l106 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 2300 570 2 0 {name=l107 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2300 600 2 0 {name=l108 sig_type=std_logic lab=vdd}
 T {3-high stack, 3x} 2220 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2540 600 0 0 {name=M25 W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2540 600 0 0 {name=M25 W=1.5 L=0.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2560 630 2 0 {name=l109 sig_type=std_logic lab=sp2}
 C {lab_pin.sym} 2520 600 0 0 {name=l110 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 2560 570 2 0 {name=l111 sig_type=std_logic lab=sp1}
 C {lab_pin.sym} 2560 600 2 0 {name=l112 sig_type=std_logic lab=vdd}
 T {3-high stack, 3x} 2480 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 800 0 0 {name=M26 W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 800 0 0 {name=M26 W=1.5 L=0.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 830 2 0 {name=l113 sig_type=std_logic lab=sq}
 C {lab_pin.sym} 180 800 0 0 {name=l114 sig_type=std_logic lab=sqb}
 C {lab_pin.sym} 220 770 2 0 {name=l115 sig_type=std_logic lab=sp2}
@@ -205,13 +205,13 @@ C {lab_pin.sym} 700 800 0 0 {name=l122 sig_type=std_logic lab=sq}
 C {lab_pin.sym} 740 830 2 0 {name=l123 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 800 2 0 {name=l124 sig_type=std_logic lab=vss}
 T {minimum} 660 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 980 800 0 0 {name=M29 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 980 800 0 0 {name=M29 W=1 L=0.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1000 830 2 0 {name=l125 sig_type=std_logic lab=sp3}
 C {lab_pin.sym} 960 800 0 0 {name=l126 sig_type=std_logic lab=na}
 C {lab_pin.sym} 1000 770 2 0 {name=l127 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1000 800 2 0 {name=l128 sig_type=std_logic lab=vdd}
 T {2-high stack, 2x} 920 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 800 0 0 {name=M30 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 800 0 0 {name=M30 W=1 L=0.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 830 2 0 {name=l129 sig_type=std_logic lab=sqb}
 C {lab_pin.sym} 1220 800 0 0 {name=l130 sig_type=std_logic lab=sq}
 C {lab_pin.sym} 1260 770 2 0 {name=l131 sig_type=std_logic lab=sp3}
@@ -223,7 +223,7 @@ C {lab_pin.sym} 1480 800 0 0 {name=l134 sig_type=std_logic lab=sqb}
 C {lab_pin.sym} 1520 830 2 0 {name=l135 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 800 2 0 {name=l136 sig_type=std_logic lab=vss}
 T {drives 10 fF DAC logic plus wire} 1440 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1760 800 0 0 {name=M32 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1760 800 0 0 {name=M32 W=2 L=0.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 830 2 0 {name=l137 sig_type=std_logic lab=q}
 C {lab_pin.sym} 1740 800 0 0 {name=l138 sig_type=std_logic lab=sqb}
 C {lab_pin.sym} 1780 770 2 0 {name=l139 sig_type=std_logic lab=vdd}
@@ -235,7 +235,7 @@ C {lab_pin.sym} 2000 800 0 0 {name=l142 sig_type=std_logic lab=sq}
 C {lab_pin.sym} 2040 830 2 0 {name=l143 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2040 800 2 0 {name=l144 sig_type=std_logic lab=vss}
 T {matches M31} 1960 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2280 800 0 0 {name=M34 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2280 800 0 0 {name=M34 W=2 L=0.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2300 830 2 0 {name=l145 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 2260 800 0 0 {name=l146 sig_type=std_logic lab=sq}
 C {lab_pin.sym} 2300 770 2 0 {name=l147 sig_type=std_logic lab=vdd}

@@ -6,11 +6,18 @@ ports = [(p, "iopin") for p in ("vdd", "vss")] + [(p, "iopin") for p in ("vgp", 
 s = Cell(ports)
 
 # reference select
+# The rails reach the references only in ph2d. In phase 1 they float with the
+# plates, which the reset gates short to their mean, so the unit switches can
+# follow the code directly and need no gating of their own.
 s.inv("cal", "calb", comment="calibration decode")
-s.tg("vrefp", "hi", "calb", "cal", wn=4, wp=8, comment="normal references, shared by 7 units")
-s.tg("vrefn", "lo", "calb", "cal", wn=4, wp=8)
-s.tg("vrefpc", "hi", "cal", "calb", wn=4, wp=8, comment="reduced references in calibration")
-s.tg("vrefnc", "lo", "cal", "calb", wn=4, wp=8)
+s.nand2("ph2d", "calb", "normb", comment="rails on normal references in ph2d")
+s.inv("normb", "norm", wn=1, wp=2, comment="drives two rail gates")
+s.nand2("ph2d", "cal", "trimb", comment="rails on reduced references in ph2d")
+s.inv("trimb", "trim", wn=1, wp=2, comment="drives two rail gates")
+s.tg("vrefp", "hi", "norm", "normb", wn=4, wp=8, comment="normal references, shared by 7 units")
+s.tg("vrefn", "lo", "norm", "normb", wn=4, wp=8)
+s.tg("vrefpc", "hi", "trim", "trimb", wn=4, wp=8, comment="reduced references in calibration")
+s.tg("vrefnc", "lo", "trim", "trimb", wn=4, wp=8)
 
 # shared top plates
 for side in "pn":
@@ -19,18 +26,15 @@ for side in "pn":
 
 # units
 for k in range(units):
-    s.tg(f"q{k}", f"d{k}", "calb", "cal", wn=0.42, wp=0.42, L=0.15, lvt=False, comment=f"unit {k} code: q, or calcode in calibration")
-    s.tg(f"k{k}", f"d{k}", "cal", "calb", wn=0.42, wp=0.42, L=0.15, lvt=False)
-    s.inv(f"d{k}", f"d{k}b")
-    s.nand2("ph2d", f"d{k}", f"up{k}b", comment="code high: p plate up, which subtracts")
-    s.inv(f"up{k}b", f"up{k}")
-    s.nand2("ph2d", f"d{k}b", f"dn{k}b")
-    s.inv(f"dn{k}b", f"dn{k}")
+    s.tg(f"q{k}", f"d{k}", "calb", "cal", wn=0.42, wp=0.42, L=0.2, lvt=False, comment=f"unit {k} code: q, or calcode in calibration; L 0.2 as the static logic")
+    s.tg(f"k{k}", f"d{k}", "cal", "calb", wn=0.42, wp=0.42, L=0.2, lvt=False)
+    s.inv(f"d{k}", f"up{k}b", wn=0.84, wp=1.68, comment="drives four switch gates and the next inverter")
+    s.inv(f"up{k}b", f"up{k}", wn=0.84, wp=1.68, comment="drives four switch gates")
     s.units(f"topp", f"b{k}p", 7, comment="DAC unit, 7 units: C_in/14, own instance for mismatch")
     s.units(f"topn", f"b{k}n", 7)
-    s.tg(f"b{k}p", "hi", f"up{k}", f"up{k}b", wn=1, wp=2, comment="reference switches, tau 0.3 ns")
-    s.tg(f"b{k}p", "lo", f"dn{k}", f"dn{k}b", wn=1, wp=2)
+    s.tg(f"b{k}p", "hi", f"up{k}", f"up{k}b", wn=1, wp=2, comment="rail switches, code high: p plate up, which subtracts")
+    s.tg(f"b{k}p", "lo", f"up{k}b", f"up{k}", wn=1, wp=2)
     s.tg(f"b{k}n", "lo", f"up{k}", f"up{k}b", wn=1, wp=2)
-    s.tg(f"b{k}n", "hi", f"dn{k}", f"dn{k}b", wn=1, wp=2)
+    s.tg(f"b{k}n", "hi", f"up{k}b", f"up{k}", wn=1, wp=2)
     s.tg(f"b{k}p", f"b{k}n", "ph1d", "ph1db", wn=1, wp=2, comment="reset: plates shorted to their mean, vcm")
 s.write("dac")
