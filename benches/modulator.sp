@@ -5,9 +5,10 @@
 .include ../spice/nepsdm.sp
 .include settings.sp
 
-* Trapezoidal integration. Bubble codes from trapezoidal steps came with a step
-* fixed at 0.5 to 1 ns; with a free step the truncation error places about 30
-* points a nanosecond on each edge, and Gear needs 1.7 times the points.
+* Gear integration. Trapezoidal steps of 0.5 to 1 ns gave bubble codes, and with
+* a free step the trapezoidal rule takes 0.6 times the points but strays about
+* twice as far from a reltol=1e-4 run in x1 and x2.
+.option method=gear
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
