@@ -39,7 +39,9 @@ xsum vdd 0 x1p x1n x2p x2n inp inn vcm sump sumn ph1d ph1db ph2d ph2db rstc rstc
 + a0 a1 a2 a3 a4 aneg summer
 
 .save v(x1p) v(x1n) v(rstc)
-.tran 1n 21.3u 0 10n
+* Steps up to 10 ns with trapezoidal integration move the ring frequency by
+* 0.014 % fs at setting 15, so the step stays at 1 ns.
+.tran 1n 21.3u 0 1n
 .control
 set num_threads=1
 run
