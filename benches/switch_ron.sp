@@ -37,7 +37,7 @@ let worst = 0
 foreach level 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3
   alterparam level = $level
   reset
-  tran 0.01n 40n 0 2n
+  tran 0.01n 40n
   let target = $level + 0.00632
   meas tran t63 when v(xdut.botp)=$&target rise=1
   let tau = (t63 - 5.01n) * 1e9
