@@ -5,8 +5,9 @@
 .include ../spice/nepsdm.sp
 .include settings.sp
 
-* Gear integration: with trapezoidal steps of 0.5 to 1 ns the comparators'
-* regeneration is integrated coarsely and gives bubble codes.
+* Gear integration. Trapezoidal steps of 0.5 to 1 ns gave bubble codes, and with
+* a free step the trapezoidal rule takes 0.6 times the points but strays about
+* twice as far from a reltol=1e-4 run in x1 and x2.
 .option method=gear
 
 * SUPPLY AND REFERENCES
