@@ -1,5 +1,6 @@
 * Resonator testbench body: bias, clock generator, both integrators and the
-* summer as their load, no quantizer. The including deck defines "chosen".
+* summer as their load, no quantizer. The including deck defines "chosen"
+* and the run.
 * The DAC's references are both vcm, so it carries its load and injects nothing.
 * A 0.2 FS input pulse over one phase-1 sample excites the ring.
 
@@ -37,14 +38,3 @@ xres vdd 0 inp inn x1p x1n x2p x2n vcm vcmi vcm vcm vcm vcm vcm vcm ib1 ib2 en
 + g0 g1 g2 g3 g4 g5 g6 c0 c1 c2 resonator
 xsum vdd 0 x1p x1n x2p x2n inp inn vcm sump sumn ph1d ph1db ph2d ph2db rstc rstcb 0
 + a0 a1 a2 a3 a4 aneg summer
-
-.save v(x1p) v(x1n) v(rstc)
-* Steps up to 10 ns with trapezoidal integration move the ring frequency by
-* 0.014 % fs at setting 15, so the step stays at 1 ns.
-.tran 1n 21.3u 0 1n
-.control
-set num_threads=1
-run
-rusage all
-wrdata ring.txt v(x1p)-v(x1n) v(rstc)
-.endc

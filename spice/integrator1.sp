@@ -19,9 +19,11 @@ xwgp vgp vss sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9
 xwgn vgn vss sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9
 * C_i1 plate fringe. A drawn unit carries about 0.59 fF more between its
 * plates than the model's area gives (the extracted g bank), so C_i1's 91
-* units get 54 fF to keep g and c1 as drawn units of both will set them.
-xwip vgp outp sky130_fd_pr__cap_mim_m3_1 w=4.76 l=4.76
-xwin vgn outn sky130_fd_pr__cap_mim_m3_1 w=4.76 l=4.76
+* units get 54 fF to keep g and c1 as drawn units of both will set them. It is
+* a plain capacitor, as the extraction gives the bank's: the kit has no device
+* for it, and a MIM would follow the cap corner, which the fringe does not.
+cwip vgp outp 54f
+cwin vgn outn 54f
 * Outputs: routing to the c bank and the summer, about 60 fF a side.
 xwop outp vss sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
 xwon outn vss sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
