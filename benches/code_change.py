@@ -13,7 +13,10 @@ import measure  # noqa: E402
 import modulator  # noqa: E402
 
 VECTORS = ["x1", "x2", "rstc"] + [f"q{k}" for k in range(7)]
-COMPARED = 6                    # cycles after each release of setting 15
+# A stale charge shows in the first cycles after the release. Later, a decision
+# that lands near a threshold can flip on a difference of 1e-3 FS and send the
+# two runs apart, which says nothing about the reset.
+COMPARED = 3                    # cycles after each release of setting 15
 RELEASES = 3                    # wake-up, calibration segment, setting 15 again
 
 

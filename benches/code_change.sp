@@ -1,7 +1,8 @@
 nepsdm bank codes and calibration changed under the core reset
-* Setting 15 converts +0.25 FS for six cycles from its release. The core reset
-* is then held while the codes move to setting 0 with calibration on, the loop
-* runs three cycles there, and the reset is held again while setting 15 returns.
+* Setting 15 converts +0.25 FS for three cycles from its release. The core
+* reset is then held while the codes move to setting 0 with calibration on, the
+* loop runs three cycles there, and the reset is held again while setting 15
+* returns.
 * Its second start must repeat the first: every bank bit that was switched in
 * or out under the reset has to come back without charge from before.
 
@@ -39,7 +40,7 @@ ren en0 en 100
 
 * RESET AND CODE SEQUENCE
 * rst is held for three cycles each time; codes move one cycle into it.
-.param r1=1550n r1e=1850n r2=2250n r2e=2550n m1=1650n m2=2350n
+.param r1=1250n r1e=1550n r2=1950n r2e=2250n m1=1350n m2=2050n
 vrst rst0 0 pwl(0 0 {r1} 0 {r1 + 0.3n} {vdd} {r1e} {vdd} {r1e + 0.3n} 0 {r2} 0 {r2 + 0.3n} {vdd} {r2e} {vdd} {r2e + 0.3n} 0)
 rrst rst0 rst 1k
 * Bits that are high in setting 15 and low in setting 0, and the reverse.
@@ -91,7 +92,7 @@ xl5 q5 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xl6 q6 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 .save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.rstc) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)
-.tran 1n 3.2u 0 5n
+.tran 1n 2.6u 0 5n
 .control
 set num_threads=1
 run

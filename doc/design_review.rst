@@ -109,3 +109,74 @@ short operating-point and AC runs at tt on a copy of it.
        the rising edge. The datasheet gives q's timing about that edge; the
        flow constraints come with the logic.
      - mod (codes sampled in phase 2); datasheet port table
+   * - D1
+     - The stab testbench left the OTAs' CMFB control net without a DC path,
+       so the CMFB sinks were off and the margins and gains were of another
+       operating point.
+     - committed phase margins and gains unusable
+     - The control net comes out of the OTA (D2) and the deck gives it the
+       CMFB's own DC law through a choke at that break point, clamped to 0.2
+       to 1.5 V. Every network prints its OTA's tail, sink, CMFB sink and
+       cascode currents and its fold and output common-mode voltages.
+     - stab at every corner (first OTA at tt: tail 436 uA, cascodes 99.6 uA,
+       output common mode 0.917 V)
+   * - D2
+     - The CMFB loop closed inside the OTA cell, so pm_common_mode had no
+       bench.
+     - blocks pm_common_mode
+     - Two pins, cmsense and cmsink, joined in the integrator levels; stab
+       breaks the common-mode loop there in both switch states.
+     - stab pm_cm_deg at every corner
+   * - D3
+     - settle.py read its final value 45 ns into the phase, so no settling
+       time above about 44 ns could show.
+     - hid how far integrator_settling was off
+     - The settle testbench stretches the step's phase and the two after it
+       to 150 ns, and the final value is read at the end of the step's own
+       phase. The following hold phase is not used: there the g bank and
+       summer sample the other integrator's step, and with the extracted bank
+       its coupling moves x1 by 0.5% of its step. Both integrators are printed.
+     - settle at every corner; settle tests in tests/test_measure.py
+   * - D4
+     - The second OTA ran at 0.64 times the first one's current with the same
+       bias resistors, so its fold node sat near 0.25 V.
+     - blocks integrator_settling, resonance_high, pm_smallest_load
+     - The bias's second output is 8.8 uA (1.375 times before), and both OTAs
+       take their cascode and sink biases from replicas in the cell, so their
+       node voltages agree within about 20 mV. integrator_settling and
+       resonance_high are still open (signoff/pending).
+     - stab (currents and node voltages of both OTAs), settle, res_hi
+   * - D5
+     - Resistor-set cascode gates are PTAT; at ff_hot the input cascode kept
+       about 50 mV and the gain fell to 68.9 dB.
+     - margin; misses the 70 dB gain budget
+     - Cascode gates from replicas: a diode-connected lvt pMOS hung from the
+       tail for the input cascode, raised-density diodes for the output
+       cascodes. The DC gain is at least 71.7 dB at every corner; with the
+       outputs 0.25 V apart a side it is 67.0 dB at ff_hot, still short.
+     - stab a0_ota1_db, a0_ota2_db and the swing gains at every corner
+   * - D6
+     - Power-down leakage of L 0.15 um pMOS in static logic, 1.74 uA at
+       ff_hot.
+     - misses the stretch row
+     - Static-logic pMOS at L 0.2 um in the shared logic parts, the
+       comparators, the OTA and the bias.
+     - pd at every corner
+   * - D7
+     - The first OTA's CMFB refresh capacitors loaded it while it integrated.
+     - margin on integrator_settling
+     - The first integrator crosses the OTA's phase pins, so the refresh
+       capacitors sit on its output in the hold phase.
+     - settle; stab (int1 network with the refresh capacitors on their
+       references)
+   * - D8
+     - No deck saved only what it read, and 1 ns step caps everywhere.
+     - put every landing at risk on a smaller machine
+     - Every transient deck saves only the vectors its script reads, the
+       whole-modulator, wake-up and power-down decks take a 10 ns maximum
+       step, and the DAC's per-unit phase gating moved onto its four shared
+       rail switches (210 to 152 transistors). Gear stays in the
+       whole-modulator decks and the resonator keeps its 1 ns step, because
+       trapezoidal steps and a 10 ns step there moved the figures past their
+       tolerance. CI is still well over 200 core-minutes.
+     - the CPU-time table in the README

@@ -55,3 +55,11 @@ The first drawings of the g bank failed Magic's capm.11 (metal 3 fill over the u
 ## Extracted g bank against schematic C_i1
 
 With the extracted g bank in the resonator, setting 15 rang 0.72% fs high (res_mm at tt, nominal draw). A drawn unit carries about 0.59 fF more between its plates than the model's area gives (the generator's top-plate contact over the bottom plate, 0.60 fF even on a lone unit), so the bank's g rose by 5% against the schematic C_i1. Both will be drawn from the same unit, so C_i1 now carries the same estimate as a wire load in the first integrator's level (54 fF a side), and the ring at setting 15 came back to 0.034% fs (res_mm at tt, nominal draw, on the OTA before its redesign).
+
+## Code-change bench compared the runs past their first decisions
+
+The first form of the code-change bench compared six cycles of the two starts of setting 15. At ss_cold they agreed within 1e-3 FS for five cycles, then a decision that fell near a threshold went to code 5 in one run and 7 in the other, and x1 parted by 0.29 FS. The +0.25 FS input drives x2 to about 1.2 FS at that setting, so such a decision comes early. A stale charge on a bank bit shows in the first cycles after the release, so the bench now compares three cycles and runs three in each segment.
+
+## Resonator runs past their time limit in a crowded run
+
+A whole `.ci/run` with the four configurations started side by side, while the crossed corners ran too, pushed three res_lo runs past their 45-minute limit. The configurations run in turn again, and the resonator benches have 60 minutes.
