@@ -53,14 +53,19 @@ test: deps
 	python3 -m pytest -q tests
 
 
-# The configurations run in turn: each spreads its own runs over every core,
-# and side by side they pushed the resonator runs past their time limit.
+# The configurations run side by side, each into its own log, printed in turn,
+# so that the short ones fill the cores while the whole-modulator runs finish.
+SIGNOFF_ALL = mkdir -p build/logs; \
+	for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+	  (signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status) & done; wait; \
+	for config in $(CONFIGS); do name=$$(basename $$config .toml); cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.status)" = 0 ] || status=1; done
+
 signoff: deps all
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@status=0; $(SIGNOFF_ALL); exit $$status
 
 check: deps all
-	@status=0; python3 -m pytest -q tests || status=1; \
-	for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@status=0; python3 -m pytest -q tests || status=1; $(SIGNOFF_ALL); exit $$status
 
 clean:
 	rm -rf build

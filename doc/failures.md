@@ -62,4 +62,4 @@ The first form of the code-change bench compared six cycles of the two starts of
 
 ## Resonator runs past their time limit in a crowded run
 
-A whole `.ci/run` with the four configurations started side by side, while the crossed corners ran too, pushed three res_lo runs past their 45-minute limit. The configurations run in turn again, and the resonator benches have 60 minutes.
+A whole `.ci/run` with the four configurations started side by side, while the crossed corners and four more benches ran on the same cores, pushed three res_lo runs past their 45-minute limit. The resonator benches now have 60 minutes, and the crossed corners run only on an otherwise idle machine.
