@@ -19,7 +19,7 @@ The loop and its coefficients follow the reference paper's programmable resonato
 
 ## Results
 
-The figures below come from a `.ci/run` made in a clean clone with an empty HOME, on ngspice 45 through `signoff`, one commit before the one that adds this table (the later commits change bench time limits, the code-change bench and documents), except those marked †. The leaf cells are their xschem netlists with junction areas and the SPICE levels' estimated wire loads; the g bank is its extracted layout (Magic, capacitance only) in every models configuration. Nothing comes from the model yet. That run shared the machine with the crossed-corner run and four short diagnostic runs, and three res_lo runs (tt, ss_cold, ss_hot) passed their 45-minute limit there, so those cells hold no figure. The resonator benches now have 60 minutes; `.ci/run` with that limit was not run whole before this commit.
+The figures below come from a `.ci/run` made in a clean clone with an empty HOME, on ngspice 45 through `signoff`, at commit 5e6cb45 (the later commits change bench time limits, the code-change bench, the review configuration's rows and documents), except those marked †. The leaf cells are their xschem netlists with junction areas and the SPICE levels' estimated wire loads; the g bank is its extracted layout (Magic, capacitance only) in every models configuration. Nothing comes from the model yet. That run shared the machine with the crossed-corner run and four short diagnostic runs, and three res_lo runs (tt, ss_cold, ss_hot) passed their 45-minute limit there, so those cells hold no figure. The resonator benches now have 60 minutes; `.ci/run` with that limit was not run whole before this commit.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
