@@ -19,7 +19,7 @@ The loop and its coefficients follow the reference paper's programmable resonato
 
 ## Results
 
-The figures below come from a `.ci/run` made in a clean clone with an empty HOME, on ngspice 45 through `signoff`, at commit 5e6cb45 (the later commits change bench time limits, the code-change bench, the review configuration's rows and documents), except those marked †. The leaf cells are their xschem netlists with junction areas and the SPICE levels' estimated wire loads; the g bank is its extracted layout (Magic, capacitance only) in every models configuration. Nothing comes from the model yet. That run shared the machine with the crossed-corner run and four short diagnostic runs, and three res_lo runs (tt, ss_cold, ss_hot) passed their 45-minute limit there, so those cells hold no figure. The resonator benches now have 60 minutes; `.ci/run` with that limit was not run whole before this commit.
+The figures below come from a `.ci/run` made in a clean clone with an empty HOME, on ngspice 45 through `signoff`, at commit 5e6cb45 (the later commits change bench time limits, the code-change bench, the review configuration's rows and documents), except those marked †. The leaf cells are their xschem netlists with junction areas and the SPICE levels' estimated wire loads; the g bank is its extracted layout (Magic, capacitance only) in every models configuration. Nothing comes from the model yet. That run shared the machine with the crossed-corner run and four short diagnostic runs, two to three simulations a core at first. Three res_lo runs (tt, ss_cold, ss_hot) passed their 45-minute limit there, and every mod and mod_hi run its 90-minute limit after about 60 CPU-minutes, so those cells hold no figure. The resonator and wake-up benches now have 60 minutes and the whole-modulator benches 110. `.ci/run` with those limits was not run whole before this commit, and the run above had not finished the resonator, settling, stability, wake-up and power-down benches when this table was written.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -31,7 +31,7 @@ The figures below come from a `.ci/run` made in a clean clone with an empty HOME
 | hi_setting_tone (FS) | ≤ 0.01 | – | – | – | – |
 | supply_current (mA) | ≤ 1.6 | – | – | – | – |
 | resonance_low, setting 1 (% fs) | ≤ 0.1 | – | – | – | 0.0273 |
-| resonance_mid, setting 8 (% fs) | ≤ 0.1 | 0.0363 | 0.046 † | – | – |
+| resonance_mid, setting 8 (% fs) | ≤ 0.1 | 0.0363 | 0.0494 | – | – |
 | resonance_high, setting 15 (% fs) | ≤ 0.1 | 0.095 † | 0.37 † | 0.29 † | 0.1 † |
 | integrator_settling (ns) | ≤ 40 | 43.9 † | 53.4 † | 55.1 † | 28.0 † |
 | pm_largest_load (deg) | ≥ 60 | 94.0 † | 95.2 † | 98.1 † | 92.6 † |
@@ -73,8 +73,8 @@ CPU time of one run of each bench, as measured while designing on this machine w
 
 | bench | runs in CI | CPU time of one run | measured in |
 |---|---|---|---|
-| mod | 4 corners | over 55 min (still running when this was written) | the CI run above |
-| mod_hi | tt | over 55 min (still running when this was written) | the CI run above |
+| mod | 4 corners | over 60 min: no run finished within its 90-minute limit | the CI run above |
+| mod_hi | tt | over 60 min: its run did not finish within its 90-minute limit | the CI run above |
 | res_lo, res_mid, res_hi | 4 corners each | 24.5 min at tt, 28.5 min at ss_hot | res_hi runs while designing |
 | wake | 4 corners | 16.0 min at tt | a wake run while designing |
 | settle | 4 corners | 3.5 to 4.3 min | settle runs while designing |
@@ -88,7 +88,7 @@ CPU time of one run of each bench, as measured while designing on this machine w
 | int1_settle (bank_g) | 4 corners | about 4 min | as settle |
 | ota_stab (ota) | 4 corners | 9 s | as stab |
 
-Every transient deck now saves only the vectors its script reads (one whole-modulator run holds about 0.8 GB instead of 3.6 GB), the whole-modulator, wake-up and power-down decks take a 10 ns maximum step, and the DAC's phase gating moved onto its shared rail switches (the modulator now has 1,034 MOSFETs with the redesigned OTAs, against 1,080). Trapezoidal steps and a 10 ns step in the resonator moved the figures past their tolerance, so Gear stays in the whole-modulator decks and the resonator keeps its 1 ns step. The sum above is about 700 core-minutes, far over the 200 that would let CI land on a 2-core machine; on this machine's 8 cores `.ci/run` runs the four configurations side by side. The CI run above had not finished when this was written, after more than 80 minutes of wall time with the crossed corners sharing the machine; the estimate for `.ci/run` alone is 95 to 115 minutes, close to the 120 that CI allows.
+Every transient deck now saves only the vectors its script reads (one whole-modulator run holds about 0.8 GB instead of 3.6 GB), the whole-modulator, wake-up and power-down decks take a 10 ns maximum step, and the DAC's phase gating moved onto its shared rail switches (the modulator now has 1,034 MOSFETs with the redesigned OTAs, against 1,080). Trapezoidal steps and a 10 ns step in the resonator moved the figures past their tolerance, so Gear stays in the whole-modulator decks and the resonator keeps its 1 ns step. The sum above is about 700 core-minutes, far over the 200 that would let CI land on a 2-core machine; on this machine's 8 cores `.ci/run` runs the four configurations side by side. The CI run above had not finished after 90 minutes of wall time. By the figures above, `.ci/run` alone needs about 100 to 120 minutes on 8 cores, at the 120 that CI allows, so the whole-modulator decks and the resonator are the next cost to cut.
 
 ## Set-up
 
