@@ -44,7 +44,7 @@ The figures below come from a `.ci/run` made in a clean clone with an empty HOME
 Cells marked † do not come from that run, which had not reached them when this table was written. They are from runs of the same netlists while designing: resonance_high from the 8-cycle state fit (review's res_mm, nominal draw) with the extracted bank, ss_cold with C_i1's fringe estimate still a MIM; wake at tt from the OTA design's run with the schematic bank. A dash is a figure that no run has given on this design yet. Rows marked pending in signoff/pending carry their reasons there.
 
 
-The OTAs' DC gain in their integrator networks (stab) is at least 71.7 dB at every corner (75.7 dB for the first OTA at tt), and 67.0 dB at ff_hot with the outputs 0.25 V apart a side, short of the plan's 70 dB. Those gain figures come from the OTA work's own stab runs at the same netlists.
+The OTAs' DC gain in their integrator networks (stab, same CI run) is at least 71.7 dB at every corner (75.7 dB for the first OTA and 75.4 dB for the second at tt). With the outputs 0.25 V apart a side it is 67.0 dB for the first OTA at ff_hot and 71.2 dB at ss_hot, short of the plan's 70 dB at ff_hot.
 
 The project's own rows (signoff/review.toml), from the same run:
 
