@@ -19,7 +19,7 @@ The loop and its coefficients follow the reference paper's programmable resonato
 
 ## Results
 
-The figures below come from a `.ci/run` made in a clean clone with an empty HOME, on ngspice 45 through `signoff`, at commit 5e6cb45 (the later commits change bench time limits, the code-change bench, the review configuration's rows and documents), except those marked †. The leaf cells are their xschem netlists with junction areas and the SPICE levels' estimated wire loads; the g bank is its extracted layout (Magic, capacitance only) in every models configuration. Nothing comes from the model yet. That run shared the machine with the crossed-corner run and four short diagnostic runs, two to three simulations a core at first. Three res_lo runs (tt, ss_cold, ss_hot) passed their 45-minute limit there, and every mod and mod_hi run its 90-minute limit after about 60 CPU-minutes, so those cells hold no figure. The resonator and wake-up benches now have 60 minutes and the whole-modulator benches 110. `.ci/run` with those limits was not run whole before this commit, and the run above had not finished the resonator, settling, stability, wake-up and power-down benches when this table was written.
+The figures below come from a `.ci/run` made in a clean clone with an empty HOME, on ngspice 45 through `signoff`, at commit 5e6cb45 (the later commits change bench time limits, the code-change bench, the review configuration's rows and documents), except those marked †. The leaf cells are their xschem netlists with junction areas and the SPICE levels' estimated wire loads; the g bank is its extracted layout (Magic, capacitance only) in every models configuration. Nothing comes from the model yet. That run shared the machine with the crossed-corner run and four short diagnostic runs, two to three simulations a core at first. Three res_lo runs (tt, ss_cold, ss_hot) passed their 45-minute limit there, and every mod and mod_hi run its 90-minute limit after about 60 CPU-minutes, so those cells hold no figure. The resonator and wake-up benches now have 60 minutes and the whole-modulator benches 110. `.ci/run` with those limits was not run whole before this commit, and the run above had not finished res_hi at ss_cold, ss_hot and ff_hot, wake at ss_hot and ff_hot, and pd when this table was written.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
@@ -31,17 +31,17 @@ The figures below come from a `.ci/run` made in a clean clone with an empty HOME
 | hi_setting_tone (FS) | ≤ 0.01 | – | – | – | – | not run |
 | supply_current (mA) | ≤ 1.6 | – | – | – | – | not run |
 | resonance_low, setting 1 (% fs) | ≤ 0.1 | – | – | – | 0.0273 | met where run |
-| resonance_mid, setting 8 (% fs) | ≤ 0.1 | 0.0363 | 0.0494 | – | – | met where run |
-| resonance_high, setting 15 (% fs) | ≤ 0.1 | 0.095 † | 0.37 † | 0.29 † | 0.1 † | pending |
+| resonance_mid, setting 8 (% fs) | ≤ 0.1 | 0.0363 | 0.0494 | 0.0441 | 0.0451 | met |
+| resonance_high, setting 15 (% fs) | ≤ 0.1 | 0.0943 | 0.37 † | 0.29 † | 0.1 † | pending |
 | integrator_settling (ns) | ≤ 40 | 43.9 | 63.7 | 62.4 | 33.8 | pending |
 | pm_largest_load (deg) | ≥ 60 | 94.0 | 95.2 | 98.1 | 92.6 | met |
 | pm_smallest_load (deg) | ≥ 60 | 64.9 | 64.3 | 65.7 | 66.6 | met |
 | pm_common_mode (deg) | ≥ 60 | 75.7 | 82.5 | 77.5 | 77.5 | met |
-| wake_bias (ns) | ≤ 1000 | 109.4 † | – | – | – | met where run |
-| wake_normal (cycles) | 0 | 0 † | – | – | – | met where run |
+| wake_bias (ns) | ≤ 1000 | 101.3 | 114.0 | – | – | met where run |
+| wake_normal (cycles) | 0 | 0 | 0 | – | – | met where run |
 | powerdown_current at 85 C (uA), stretch | < 1 | – | – | – | – | not run |
 
-Cells marked † do not come from that run, which had not reached them when this table was written. They are from runs of the same netlists while designing: resonance_high from the 8-cycle state fit (review's res_mm, nominal draw) with the extracted bank, ss_cold with C_i1's fringe estimate still a MIM; wake at tt from the OTA design's run with the schematic bank. A dash is a figure that no run has given on this design yet. Rows marked pending in signoff/pending carry their reasons there.
+Cells marked † do not come from that run, which had not reached them when this table was written. They are from runs of the same netlists while designing: resonance_high from the 8-cycle state fit (review's res_mm, nominal draw) with the extracted bank, ss_cold with C_i1's fringe estimate still a MIM. A dash is a figure that no run has given on this design yet. Rows marked pending in signoff/pending carry their reasons there.
 
 
 The OTAs' DC gain in their integrator networks (stab, same CI run) is at least 71.7 dB at every corner (75.7 dB for the first OTA and 75.4 dB for the second at tt). With the outputs 0.25 V apart a side it is 67.0 dB for the first OTA at ff_hot and 71.2 dB at ss_hot, short of the plan's 70 dB at ff_hot.
