@@ -23,13 +23,13 @@ The figures below come from a `.ci/run` made in a clean clone with an empty HOME
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
-| integrator1_swing, DC setting, +0.25 FS (V) | ≤ 0.5 | – | – | – | – | not run |
-| integrator2_swing (V) | ≤ 0.5 | – | – | – | – | not run |
-| no_overload (cycles) | 0 | – | – | – | – | not run |
-| dc_mean_code (FS) | ≤ 0.01 | – | – | – | – | not run |
+| integrator1_swing, DC setting, +0.25 FS (V) | ≤ 0.5 | – | – | – | – | no figure yet |
+| integrator2_swing (V) | ≤ 0.5 | – | – | – | – | no figure yet |
+| no_overload (cycles) | 0 | – | – | – | – | no figure yet |
+| dc_mean_code (FS) | ≤ 0.01 | – | – | – | – | no figure yet |
 | model_agreement (%) | ≤ 10 | – | – | – | – | pending |
-| hi_setting_tone (FS) | ≤ 0.01 | – | – | – | – | not run |
-| supply_current (mA) | ≤ 1.6 | – | – | – | – | not run |
+| hi_setting_tone (FS) | ≤ 0.01 | – | – | – | – | no figure yet |
+| supply_current (mA) | ≤ 1.6 | – | – | – | – | no figure yet |
 | resonance_low, setting 1 (% fs) | ≤ 0.1 | – | – | – | 0.0273 | met where run |
 | resonance_mid, setting 8 (% fs) | ≤ 0.1 | 0.0363 | 0.0494 | 0.0441 | 0.0451 | met |
 | resonance_high, setting 15 (% fs) | ≤ 0.1 | 0.0943 | 0.37 † | 0.29 † | 0.1 † | pending |
@@ -39,7 +39,7 @@ The figures below come from a `.ci/run` made in a clean clone with an empty HOME
 | pm_common_mode (deg) | ≥ 60 | 75.7 | 82.5 | 77.5 | 77.5 | met |
 | wake_bias (ns) | ≤ 1000 | 101.3 | 114.0 | – | – | met where run |
 | wake_normal (cycles) | 0 | 0 | 0 | – | – | met where run |
-| powerdown_current at 85 C (uA), stretch | < 1 | – | – | – | – | not run |
+| powerdown_current at 85 C (uA), stretch | < 1 | – | – | – | – | no figure yet |
 
 Cells marked † do not come from that run, which had not reached them when this table was written. They are from runs of the same netlists while designing: resonance_high from the 8-cycle state fit (review's res_mm, nominal draw) with the extracted bank, ss_cold with C_i1's fringe estimate still a MIM. A dash is a figure that no run has given on this design yet. Rows marked pending in signoff/pending carry their reasons there.
 
