@@ -53,13 +53,10 @@ test: deps
 	python3 -m pytest -q tests
 
 
-# The configurations run side by side, each into its own log, printed in turn,
-# so that the short ones fill the cores while the whole-modulator runs finish.
-SIGNOFF_ALL = mkdir -p build/logs; \
-	for config in $(CONFIGS); do name=$$(basename $$config .toml); \
-	  (signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status) & done; wait; \
-	for config in $(CONFIGS); do name=$$(basename $$config .toml); cat build/logs/$$name.log; \
-	  [ "$$(cat build/logs/$$name.status)" = 0 ] || status=1; done
+# One configuration at a time: each signoff run already spreads its benches
+# over every core, and side by side they overloaded the cores past the benches'
+# time limits.
+SIGNOFF_ALL = for config in $(CONFIGS); do signoff run $$config || status=1; done
 
 signoff: deps all
 	@status=0; $(SIGNOFF_ALL); exit $$status

@@ -18,7 +18,7 @@ import netlist  # noqa: E402
 
 INPUT_FS = 0.25
 SETTING = 0
-MAX_STEP = 10e-9                # the truncation error places the steps; the edges need far less
+MAX_STEP = 2e-9                 # larger steps with the trapezoidal rule stray in x1 and x2
 
 
 def deck(folder):

@@ -5,10 +5,8 @@ nepsdm wake-up from enable, DC setting, +0.25 FS
 .include ../spice/quantizer.sp
 .include settings.sp
 
-* Gear integration. Trapezoidal steps of 0.5 to 1 ns gave bubble codes, and with
-* a free step the trapezoidal rule takes 0.6 times the points but strays about
-* twice as far from a reltol=1e-4 run in x1 and x2.
-.option method=gear
+* Trapezoidal steps of at most 2 ns with KLU, as in the whole-modulator bench
+.option method=trap klu
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
@@ -51,7 +49,7 @@ xq vdd 0 sump sumn vrefp vrefn en lat rstc q0 q1 q2 q3 q4 q5 q6 quantizer
 
 .save i(vib1) i(vib2) v(x1p) v(x1n) v(x2p) v(x2n) v(sump) v(sumn) v(rstc)
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)
-.tran 1n 5.1u 0 10n
+.tran 1n 3.1u 0 2n
 .control
 set num_threads=1
 run

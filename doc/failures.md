@@ -63,3 +63,7 @@ The first form of the code-change bench compared six cycles of the two starts of
 ## Resonator runs past their time limit in a crowded run
 
 A whole `.ci/run` with the four configurations started side by side, while the crossed corners and four more benches ran on the same cores, pushed three res_lo runs past their 45-minute limit. The resonator benches now have 60 minutes, and the crossed corners run only on an otherwise idle machine.
+
+## CI past its 120 minutes
+
+The submitted `.ci/run` did not finish within its 120 minutes. The four configurations ran side by side, and each signoff run starts a bench on every core, so about four simulations shared each core and the long benches passed their limits. On an idle core a resonator run took 31 minutes (40,000 time points, 4.8 Newton iterations each, 6.6 ms an iteration) and a whole-modulator run about 60 minutes. Most of the resonator's time went to clock edges. Its clock generator (164 transistors, 880 of the 4,266 equations) and the inner edges of its delay chains took 45% of the run. The configurations now run one after another. The resonator testbenches take their phases from sources with the clock generator's shortest phases (ss_hot) behind 300 ohm, a 2 ns step and KLU, and the whole-modulator decks the trapezoidal rule with a 2 ns step and KLU. The wake-up run is 3.1 us long.
