@@ -16,8 +16,10 @@ nepsdm OTA loop gain in its integrator's networks, differential and common mode
 * held the bias off at ff_hot. The nodesets on the bias lines serve the same
 * search.
 *
-* The operating point prints each OTA's tail, sink, CMFB sink and cascode
-* currents, so that a wrong bias shows beside the margins.
+* The operating point prints each OTA's supply current, fold node, CMFB sink
+* gate and output common mode, so that a wrong bias shows beside the margins.
+* Device currents cannot be probed, because an extracted OTA's devices are
+* renumbered.
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vcm vcmr 0 0.9
@@ -28,7 +30,8 @@ vod vod 0 0
 xb_int1 vdd 0 en ib1_int1 ib2_int1 bias
 xd_int1 ib2_int1 ib2_int1 0 0 sky130_fd_pr__nfet_01v8 W=7.5 L=2 nf=1
 rcm_int1 vcmr vcm_int1 1k
-x_int1 vdd 0 inp_int1 inn_int1 outp_int1 outn_int1 vcm_int1 ib1_int1 en 0 vdd 0 cmsense_int1 cmsink_int1 ota
+vsup_int1 vdd vdd_int1 0
+x_int1 vdd_int1 0 inp_int1 inn_int1 outp_int1 outn_int1 vcm_int1 ib1_int1 en 0 vdd 0 cmsense_int1 cmsink_int1 ota
 xcip_int1 outn_int1 sp_int1 sky130_fd_pr__cap_mim_m3_1 W=23.088 L=23.088 MF=1
 xssp0_int1 sp_int1 vdd xps0_int1 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1
 xcsp0_int1 xps0_int1 vcmi sky130_fd_pr__cap_mim_m3_1 W=23.088 L=23.088 MF=1
@@ -72,7 +75,8 @@ lcm_int1 law_int1 cmsense_int1 1e12
 xb_hold1 vdd 0 en ib1_hold1 ib2_hold1 bias
 xd_hold1 ib2_hold1 ib2_hold1 0 0 sky130_fd_pr__nfet_01v8 W=7.5 L=2 nf=1
 rcm_hold1 vcmr vcm_hold1 1k
-x_hold1 vdd 0 inp_hold1 inn_hold1 outp_hold1 outn_hold1 vcm_hold1 ib1_hold1 en 0 0 vdd cmsense_hold1 cmsink_hold1 ota
+vsup_hold1 vdd vdd_hold1 0
+x_hold1 vdd_hold1 0 inp_hold1 inn_hold1 outp_hold1 outn_hold1 vcm_hold1 ib1_hold1 en 0 0 vdd cmsense_hold1 cmsink_hold1 ota
 xcip_hold1 outn_hold1 sp_hold1 sky130_fd_pr__cap_mim_m3_1 W=23.088 L=23.088 MF=1
 xcsp0_hold1 sp_hold1 0 sky130_fd_pr__cap_mim_m3_1 W=9.850 L=9.850 MF=1
 xcop0_hold1 outp_hold1 xpo0_hold1 sky130_fd_pr__cap_mim_m3_1 W=11.030 L=11.030 MF=1
@@ -104,7 +108,8 @@ lcm_hold1 law_hold1 cmsense_hold1 1e12
 xb_int2 vdd 0 en ib1_int2 ib2_int2 bias
 xd_int2 ib1_int2 ib1_int2 0 0 sky130_fd_pr__nfet_01v8 W=7.5 L=2 nf=1
 rcm_int2 vcmr vcm_int2 1k
-x_int2 vdd 0 inp_int2 inn_int2 outp_int2 outn_int2 vcm_int2 ib2_int2 en 0 vdd 0 cmsense_int2 cmsink_int2 ota
+vsup_int2 vdd vdd_int2 0
+x_int2 vdd_int2 0 inp_int2 inn_int2 outp_int2 outn_int2 vcm_int2 ib2_int2 en 0 vdd 0 cmsense_int2 cmsink_int2 ota
 xcip_int2 outn_int2 sp_int2 sky130_fd_pr__cap_mim_m3_1 W=14.850 L=14.850 MF=1
 xssp0_int2 sp_int2 vdd xps0_int2 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1
 xcsp0_int2 xps0_int2 vcmi sky130_fd_pr__cap_mim_m3_1 W=22.763 L=22.763 MF=1
@@ -144,7 +149,8 @@ lcm_int2 law_int2 cmsense_int2 1e12
 xb_hold2 vdd 0 en ib1_hold2 ib2_hold2 bias
 xd_hold2 ib1_hold2 ib1_hold2 0 0 sky130_fd_pr__nfet_01v8 W=7.5 L=2 nf=1
 rcm_hold2 vcmr vcm_hold2 1k
-x_hold2 vdd 0 inp_hold2 inn_hold2 outp_hold2 outn_hold2 vcm_hold2 ib2_hold2 en 0 0 vdd cmsense_hold2 cmsink_hold2 ota
+vsup_hold2 vdd vdd_hold2 0
+x_hold2 vdd_hold2 0 inp_hold2 inn_hold2 outp_hold2 outn_hold2 vcm_hold2 ib2_hold2 en 0 0 vdd cmsense_hold2 cmsink_hold2 ota
 xcip_hold2 outn_hold2 sp_hold2 sky130_fd_pr__cap_mim_m3_1 W=14.850 L=14.850 MF=1
 xcsp0_hold2 sp_hold2 0 sky130_fd_pr__cap_mim_m3_1 W=6.921 L=6.921 MF=1
 xcop0_hold2 outp_hold2 0 sky130_fd_pr__cap_mim_m3_1 W=6.921 L=6.921 MF=1
@@ -175,20 +181,8 @@ set num_threads=1
 op
 foreach net int1 hold1 int2 hold2
   unlet value
-  let value = 1e6*@m.x_{$net}.xmt.msky130_fd_pr__pfet_01v8[id]
-  echo i_tail_{$net}_ua = $&value
-  unlet value
-  let value = 1e6*@m.x_{$net}.xmsp.msky130_fd_pr__nfet_01v8[id]
-  echo i_sink_{$net}_ua = $&value
-  unlet value
-  let value = 1e6*@m.x_{$net}.xmqp.msky130_fd_pr__nfet_01v8[id]
-  echo i_cmfb_{$net}_ua = $&value
-  unlet value
-  let value = 1e6*@m.x_{$net}.xmkp.msky130_fd_pr__nfet_01v8[id]
-  echo i_ncasc_{$net}_ua = $&value
-  unlet value
-  let value = 1e6*@m.x_{$net}.xmlp.msky130_fd_pr__pfet_01v8[id]
-  echo i_pcasc_{$net}_ua = $&value
+  let value = 1e6*i(vsup_{$net})
+  echo i_supply_{$net}_ua = $&value
   unlet value
   let value = v(x_{$net}.fp)
   echo v_fold_{$net}_v = $&value

@@ -116,10 +116,12 @@ short operating-point and AC runs at tt on a copy of it.
      - committed phase margins and gains unusable
      - The control net comes out of the OTA (D2) and the deck gives it the
        CMFB's own DC law through a choke at that break point, clamped to 0.2
-       to 1.5 V. Every network prints its OTA's tail, sink, CMFB sink and
-       cascode currents and its fold and output common-mode voltages.
-     - stab at every corner (first OTA at tt: tail 436 uA, cascodes 99.6 uA,
-       output common mode 0.917 V)
+       to 1.5 V. Every network prints its OTA's supply current, its CMFB
+       sink gate and its fold and output common-mode voltages. The tail and
+       cascode currents were printed until the OTA was drawn; the extracted
+       OTA's devices are renumbered, so they cannot be probed.
+     - stab at every corner (first OTA at tt, schematic: tail 436 uA,
+       cascodes 99.6 uA, output common mode 0.917 V)
    * - D2
      - The CMFB loop closed inside the OTA cell, so pm_common_mode had no
        bench.
@@ -145,7 +147,7 @@ short operating-point and AC runs at tt on a copy of it.
        take their cascode and sink biases from replicas in the cell, so their
        node voltages agree within about 20 mV. integrator_settling and
        resonance_high are still open (signoff/pending).
-     - stab (currents and node voltages of both OTAs), settle, res_hi
+     - stab (supply currents and node voltages of both OTAs), settle, res_hi
    * - D5
      - Resistor-set cascode gates are PTAT; at ff_hot the input cascode kept
        about 50 mV and the gain fell to 68.9 dB.
