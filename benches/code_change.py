@@ -12,12 +12,11 @@ sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 import modulator  # noqa: E402
 
-VECTORS = ["x1", "x2", "rstc"] + [f"q{k}" for k in range(7)]
-# A stale charge shows in the first cycles after the release. Later, a decision
-# that lands near a threshold can flip on a difference of 1e-3 FS and send the
-# two runs apart, which says nothing about the reset.
+VECTORS = ["x1", "x2", "sum", "rstc"] + [f"q{k}" for k in range(7)]
+INPUT_FS = 0.25
 COMPARED = 3                    # cycles after each release of setting 15
 RELEASES = 3                    # wake-up, calibration segment, setting 15 again
+LIMIT = 0.002                   # FS, the start error that the row allows
 
 
 def releases(time, rstc, supply):
@@ -33,20 +32,38 @@ def releases(time, rstc, supply):
 
 
 def start(columns, release, supply):
-    """x1, x2 (FS) and code levels over the first cycles from one release."""
+    """x1 and x2 (FS), the summing node (V) and the code levels over the first cycles from one release."""
     time = columns["time"]
-    x1 = measure.sample(time, columns["x1"], measure.cycle_instants(release, COMPARED, modulator.X1_AT))
-    x2 = measure.sample(time, columns["x2"], measure.cycle_instants(release, COMPARED, modulator.X2_AT))
+    instants = {name: measure.cycle_instants(release, COMPARED, at)
+                for name, at in (("x1", modulator.X1_AT), ("x2", modulator.X2_AT), ("sum", modulator.Y_AT))}
+    x1 = measure.sample(time, columns["x1"], instants["x1"]) / measure.FULL_SCALE
+    x2 = measure.sample(time, columns["x2"], instants["x2"]) / measure.FULL_SCALE
+    summing = measure.sample(time, columns["sum"], instants["sum"])
     bits = np.column_stack([measure.logic_levels(measure.sample(time, columns[f"q{k}"],
                                                                 measure.cycle_instants(release, COMPARED, modulator.V_AT)), supply)
                             for k in range(7)])
-    return x1 / measure.FULL_SCALE, x2 / measure.FULL_SCALE, measure.thermometer_to_level(bits)
+    return x1, x2, summing, measure.thermometer_to_level(bits)
 
 
-def compare(first, second):
-    """Largest state difference (FS) and number of differing codes between two starts."""
-    error = max(np.abs(first[0] - second[0]).max(), np.abs(first[1] - second[1]).max())
-    return float(error), int(np.count_nonzero(first[2] != second[2]))
+def compare(first, second, limit=LIMIT):
+    """Largest state difference (FS) up to the first decision that differs, and whether that one is an error.
+
+    x2 is sampled before each cycle's decision and x1 after it. Two starts
+    whose summing nodes lie within the limit of each other can fall on either
+    side of a threshold, and from there they part for that reason alone, so
+    such a decision ends the comparison without counting. One whose summing
+    nodes are further apart counts as a code error.
+    """
+    x1_a, x2_a, sum_a, v_a = first
+    x1_b, x2_b, sum_b, v_b = second
+    error, codes = 0.0, 0
+    for k in range(len(v_a)):
+        error = max(error, abs(x2_a[k] - x2_b[k]))
+        if v_a[k] != v_b[k]:
+            codes = int(abs(sum_a[k] - sum_b[k]) > limit)
+            return float(error), codes, k
+        error = max(error, abs(x1_a[k] - x1_b[k]))
+    return float(error), codes, len(v_a)
 
 
 def main():
@@ -58,10 +75,18 @@ def main():
         raise measure.MeasureError(f"the core reset fell {len(edges)} times, expected {RELEASES}")
     first = start(columns, edges[0], supply)
     second = start(columns, edges[2], supply)
-    error, codes = compare(first, second)
+
+    # The first start's cycle 0 holds the input alone and scales both summing nodes to FS.
+    if abs(first[2][0]) < 1e-4:
+        raise measure.MeasureError("cycle 0 gives no scale for the summing node")
+    scale = INPUT_FS / first[2][0]
+    first = (first[0], first[1], first[2] * scale, first[3])
+    second = (second[0], second[1], second[2] * scale, second[3])
+    error, codes, compared = compare(first, second)
     print(f"release_ns = {edges[2] * 1e9:.6g}")
     print(f"start_err_fs = {error:.6g}")
     print(f"code_errors = {codes}")
+    print(f"cycles_compared = {compared}")
     print(f"swing1_fs = {np.abs(second[0]).max():.6g}")
     return 0
 

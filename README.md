@@ -19,32 +19,31 @@ The loop and its coefficients follow the reference paper's programmable resonato
 
 ## Results
 
-The figures below come from a `.ci/run` made in a clean clone with an empty HOME, on ngspice 45 through `signoff`, at commit 5e6cb45 (the later commits change bench time limits, the code-change bench, the review configuration's rows and documents), except those marked †. The leaf cells are their xschem netlists with junction areas and the SPICE levels' estimated wire loads; the g bank is its extracted layout (Magic, capacitance only) in every models configuration. Nothing comes from the model yet. That run shared the machine with the crossed-corner run and four short diagnostic runs, two to three simulations a core at first. Three res_lo runs (tt, ss_cold, ss_hot) passed their 45-minute limit there, and every mod and mod_hi run its 90-minute limit after about 60 CPU-minutes, so those cells hold no figure. The resonator and wake-up benches now have 60 minutes and the whole-modulator benches 110. `.ci/run` with those limits was not run whole before this commit, and the run above had not finished res_hi at ss_cold, ss_hot and ff_hot, wake at ss_hot and ff_hot, and pd when this table was written.
+The figures below come from one `.ci/run` in a clean clone with an empty HOME, on ngspice 45 through `signoff`, at commit 474bb82. It ran alone on this machine's 8 cores and took 52 minutes. The leaf cells are their xschem netlists with junction areas and the SPICE levels' estimated wire loads, and the g bank is its extracted layout (Magic, capacitance only) in every models configuration. Nothing comes from the model yet. The later commits add the OTA's layout in its own configuration, the stab deck's supply ammeters and the code-change comparison; their figures are named where they are given.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
-| integrator1_swing, DC setting, +0.25 FS (V) | ≤ 0.5 | – | – | – | – | no figure yet |
-| integrator2_swing (V) | ≤ 0.5 | – | – | – | – | no figure yet |
-| no_overload (cycles) | 0 | – | – | – | – | no figure yet |
-| dc_mean_code (FS) | ≤ 0.01 | – | – | – | – | no figure yet |
-| model_agreement (%) | ≤ 10 | – | – | – | – | pending |
-| hi_setting_tone (FS) | ≤ 0.01 | – | – | – | – | no figure yet |
-| supply_current (mA) | ≤ 1.6 | – | – | – | – | no figure yet |
-| resonance_low, setting 1 (% fs) | ≤ 0.1 | – | – | – | 0.0273 | met where run |
-| resonance_mid, setting 8 (% fs) | ≤ 0.1 | 0.0363 | 0.0494 | 0.0441 | 0.0451 | met |
-| resonance_high, setting 15 (% fs) | ≤ 0.1 | 0.0943 | 0.37 † | 0.29 † | 0.1 † | pending |
+| integrator1_swing, DC setting, +0.25 FS (V) | ≤ 0.5 | 0.172 | 0.315 | 0.236 | 0.115 | met |
+| integrator2_swing (V) | ≤ 0.5 | 0.054 | 0.083 | 0.075 | 0.046 | met |
+| no_overload (cycles) | 0 | 0 | 0 | 0 | 0 | met |
+| dc_mean_code (FS) | ≤ 0.01 | 0.00048 | 0.00048 | 0.00048 | 0.00048 | met |
+| model_agreement (%) | ≤ 10 | 36.8 | 66.4 | 64.5 | 30.4 | pending |
+| hi_setting_tone (FS) | ≤ 0.01 | 0.0024 | | | | met |
+| supply_current (mA) | ≤ 1.6 | 1.535 | | | | met |
+| resonance_low, setting 1 (% fs) | ≤ 0.1 | 0.0225 | 0.0191 | 0.0191 | 0.0273 | met |
+| resonance_mid, setting 8 (% fs) | ≤ 0.1 | 0.0361 | 0.0489 | 0.0431 | 0.0451 | met |
+| resonance_high, setting 15 (% fs) | ≤ 0.1 | 0.0961 | 0.324 | 0.280 | 0.104 | pending |
 | integrator_settling (ns) | ≤ 40 | 43.9 | 63.7 | 62.4 | 33.8 | pending |
 | pm_largest_load (deg) | ≥ 60 | 94.0 | 95.2 | 98.1 | 92.6 | met |
 | pm_smallest_load (deg) | ≥ 60 | 64.9 | 64.3 | 65.7 | 66.6 | met |
 | pm_common_mode (deg) | ≥ 60 | 75.7 | 82.5 | 77.5 | 77.5 | met |
-| wake_bias (ns) | ≤ 1000 | 101.3 | 114.0 | – | – | met where run |
-| wake_normal (cycles) | 0 | 0 | 0 | – | – | met where run |
-| powerdown_current at 85 C (uA), stretch | < 1 | – | – | – | – | no figure yet |
+| wake_bias (ns) | ≤ 1000 | 113 | 126 | 123 | 100 | met |
+| wake_normal (cycles) | 0 | 0 | 0 | 0 | 0 | met |
+| powerdown_current at 85 C (uA), stretch | < 1 | 0.021 | 0.017 | 0.017 | 0.033 | met |
 
-Cells marked † do not come from that run, which had not reached them when this table was written. They are from runs of the same netlists while designing: resonance_high from the 8-cycle state fit (review's res_mm, nominal draw) with the extracted bank, ss_cold with C_i1's fringe estimate still a MIM. A dash is a figure that no run has given on this design yet. Rows marked pending in signoff/pending carry their reasons there.
+hi_setting_tone and supply_current are set at the typical corner alone. Rows marked pending carry their reasons in signoff/pending, and the model, trim, logic and flow rows have no bench yet. The resonator rows come from testbenches whose phases are sources with the clock generator's shortest phases (ss_hot) behind 300 ohm; the clock generator itself is in the whole-modulator and wake-up runs.
 
-
-The OTAs' DC gain in their integrator networks (stab, same CI run) is at least 71.7 dB at every corner (75.7 dB for the first OTA and 75.4 dB for the second at tt). With the outputs 0.25 V apart a side it is 67.0 dB for the first OTA at ff_hot and 71.2 dB at ss_hot, short of the plan's 70 dB at ff_hot.
+The OTAs' DC gain in their integrator networks (stab) is at least 71.7 dB at every corner (75.7 dB for the first OTA and 75.4 dB for the second at tt). With the outputs 0.25 V apart a side it is 67.0 dB for the first OTA at ff_hot, short of the plan's 70 dB there.
 
 The project's own rows (signoff/review.toml), from the same run:
 
@@ -52,14 +51,14 @@ The project's own rows (signoff/review.toml), from the same run:
 |---|---|---|---|
 | input_switch_tau, ss_cold (ns) | ≤ 4 | 2.43 | met |
 | comparator_offset, sigma of 20 draws at tt (mV) | ≤ 3 | 2.10 | met |
-| resonance_mismatch, setting 15, 20 draws at tt (% fs) | ≤ 0.1 | 0.085 to 0.109 | pending |
-| code_change_start, tt and ss_cold (FS) | ≤ 0.002 | 0.00014, 0.00082 | met (see below) |
-| code_change_codes (cycles) | 0 | 0, 0 | met (see below) |
+| resonance_mismatch, setting 15, 20 draws at tt (% fs) | ≤ 0.1 | 0.087 to 0.109 | pending |
+| code_change_start, tt and ss_cold (FS) | ≤ 0.002 | 0.00033, 0.29 | see below |
+| code_change_codes (cycles) | 0 | 0, 1 | see below |
 | resonance_mid_short, setting 8, tt and ss_cold (% fs) | ≤ 0.1 | 0.038, 0.046 | met |
 
-The code-change rows in the CI run compared six cycles and missed at ss_cold, where a decision near a threshold in the sixth cycle sent the two runs apart (doc/failures.md). The figures above are from `signoff sim signoff/review.toml code_change` at tt and ss_cold after the bench was cut to three cycles.
+At ss_cold the two starts of the code-change bench agreed within 5.5e-4 FS for two cycles, and a decision near a threshold then went two ways (doc/failures.md). The bench now ends its comparison at the first decision that differs and counts it only if the summing nodes lie more than 0.002 FS apart. With that comparison `signoff sim signoff/review.toml code_change` gives 0.00033 FS and no code error over three cycles at tt, and 0.00083 FS and no code error at ss_cold, where the third decision ends the comparison.
 
-The first OTA's own configuration (signoff/ota.toml) measures its phase margin from 66.6 to 69.9 degrees over the four corners on the schematic; the row itself waits for the OTA's layout. The g bank's configuration (signoff/bank_g.toml) passes DRC in KLayout and Magic and LVS (346 devices, 21 ports), catches its layout fault, and leaves its settling row open, because signoff measures it only once every cell of its bench is drawn (signoff/pending). Its item g_bank_settling/schematic runs the same bench with the extracted bank and the other cells as schematics, and settles in 43.0 ns at tt, 63.4 at ss_cold, 61.5 at ss_hot and 33.6 at ff_hot. Crossed corners are in doc/crossed_corners.md.
+The first OTA is drawn (below). Its configuration (signoff/ota.toml) passes DRC and LVS and catches its layout fault. Its phase margin in the first integrator's networks, extracted OTA with the schematic bias, is 65.96 degrees at tt, 67.05 at ss_cold, 67.85 at ss_hot and 65.37 at ff_hot (`signoff run signoff/ota.toml` at commit 80bd9e8), against 66.6 to 69.9 on the schematic. The row itself stays open, because signoff measures it only once the bias cell is drawn too (signoff/pending). The g bank's configuration (signoff/bank_g.toml) passes DRC and LVS and catches its layout fault, and its settling item with the other cells as schematics reads 43.0 ns at tt, 63.4 at ss_cold, 61.5 at ss_hot and 33.6 at ff_hot. The drawn OTA is not yet in the models configurations, which still simulate its schematic: Magic extracts its 338 fingers as separate transistors against the schematic's 66, which by device count would add half again to a whole-modulator run and nearly double a resonator run. Crossed corners are in doc/crossed_corners.md.
 
 ## Layout
 
@@ -67,28 +66,34 @@ The g bank (layout/bank_g.tcl) is a 24 by 18 array of 2.2 um MIM units, the inne
 
 ![g bank layout](doc/bank_g_layout.png)
 
+The first OTA (layout/ota.tcl) is drawn in eight rows, mirrored about its centre line: the pMOS sources and tail, the output cascodes, the input pair, the input cascodes with the fold devices, the sinks, the bias, the CMFB switches and logic, and the CMFB capacitors. The input pair is interdigitated ABBA in four groups of 14 fingers. The fold, pair-drain and output nets take the tracks nearest their devices, and each p and n pair shares one track, so the two sides carry 64.9 and 65.8 fF on the fold nodes and 74.5 and 75.0 fF on the outputs. The cell is 20,500 um² (136 by 151 um), with 2,059 fF of extracted wiring.
+
+![first OTA layout](doc/ota_layout.png)
+
 ## Simulation cost
 
-CPU time of one run of each bench, as measured while designing on this machine with other simulations sharing its cores (so on the high side), and the figures of the CI run above:
+Analysis time of one run of each bench in the CI run above, with eight runs sharing the machine's 8 cores (so on the high side of an idle core):
 
-| bench | runs in CI | CPU time of one run | measured in |
-|---|---|---|---|
-| mod | 4 corners | over 60 min: no run finished within its 90-minute limit | the CI run above |
-| mod_hi | tt | over 60 min: its run did not finish within its 90-minute limit | the CI run above |
-| res_lo, res_mid, res_hi | 4 corners each | 24.5 min at tt, 28.5 min at ss_hot | res_hi runs while designing |
-| wake | 4 corners | 16.0 min at tt | a wake run while designing |
-| settle | 4 corners | 3.5 to 4.3 min | settle runs while designing |
-| pd | 4 corners | 46 s at ff_hot | a pd run while designing |
-| stab | 4 corners | 9 s | stab runs while designing |
-| res_mm (review) | 20 draws at tt | about 2.5 min a draw | a nominal run while designing |
-| res_short8 (review) | tt, ss_cold, and twice more for the fault | about 2.5 min | runs while designing |
-| code_change (review) | tt, ss_cold | 7.4 min | a run while designing |
-| cmp_offset (review) | 20 draws at tt | 3 to 4 s a draw | runs while designing |
-| switch (review) | ss_cold | 17 s | a run while designing |
-| int1_settle (bank_g) | 4 corners | about 4 min | as settle |
-| ota_stab (ota) | 4 corners | 9 s | as stab |
+| bench | runs in CI | time of one run |
+|---|---|---|
+| mod | 4 corners | 33 to 37 min |
+| mod_hi | tt | 37 min |
+| res_lo, res_mid, res_hi | 4 corners each | 8.3 to 12.0 min |
+| wake | 4 corners | 2.7 to 3.5 min |
+| settle | 4 corners | about 3 min |
+| pd | 4 corners | 21 to 25 s |
+| stab | 4 corners | 10 s |
+| res_mm (review) | 20 draws at tt | under 1 min a draw |
+| code_change (review) | tt, ss_cold | about 2 min |
+| res_short8 (review) | tt, ss_cold, and twice more for the fault | under 1 min |
+| cmp_offset (review) | 20 draws at tt | 3 s a draw |
+| switch (review) | ss_cold | 14 s |
+| int1_settle (bank_g) | 4 corners | about 3 min |
+| ota_stab (ota) | 4 corners | 1 to 1.5 min with the extracted OTA |
 
-Every transient deck now saves only the vectors its script reads (one whole-modulator run holds about 0.8 GB instead of 3.6 GB), the whole-modulator, wake-up and power-down decks take a 10 ns maximum step, and the DAC's phase gating moved onto its shared rail switches (the modulator now has 1,034 MOSFETs with the redesigned OTAs, against 1,080). Trapezoidal steps and a 10 ns step in the resonator moved the figures past their tolerance, so Gear stays in the whole-modulator decks and the resonator keeps its 1 ns step. The sum above is about 700 core-minutes, far over the 200 that would let CI land on a 2-core machine; on this machine's 8 cores `.ci/run` runs the four configurations side by side. The CI run above had not finished after 90 minutes of wall time. By the figures above, `.ci/run` alone needs about 100 to 120 minutes on 8 cores, at the 120 that CI allows, so the whole-modulator decks and the resonator are the next cost to cut.
+The sum is about 375 core-minutes, and the configurations run one after another, each spreading its benches over every core. On 8 cores `.ci/run` took 52 minutes; on a 2-core machine it would need about three hours, over the 120 minutes that CI allows. The whole-modulator runs (1,034 MOSFETs, 300 cycles) are the largest part.
+
+The cost came down from the first CI run, which did not finish within 120 minutes. The resonator testbenches take their phases from sources with the clock generator's shortest phases behind 300 ohm, which halved their time: the generator's 164 transistors and the inner edges of its delay chains were 45% of it. Every transient deck uses the trapezoidal rule with steps of at most 2 ns and KLU. Against 0.25 ns steps, that moves the ring at setting 15 by 0.0004% fs, where 5 ns steps move it by 0.004% fs and Gear at 5 ns by 0.038% fs. In the whole modulator it took 0.44 times the time of the former Gear with 10 ns steps over the first 60 cycles, with the same mean code. The wake-up run is 3.1 us long, and every transient deck saves only the vectors its script reads.
 
 ## Set-up
 
@@ -97,7 +102,7 @@ make sim
 make check
 ```
 
-`make sim` installs the Python packages the benches import, netlists every schematic, draws the g bank, and runs the whole modulator at the typical corner, printing its figures. `make check` is the test command: it runs the pytest tests and `signoff run` on every configuration in signoff/, side by side, and prints each one's report in turn. `make crossed` runs the crossed corners (doc/crossed_corners.md), outside CI. `.ci/run` installs the tools where they are missing and runs `make check` on a fresh machine, then prints signoff/pending.
+`make sim` installs the Python packages the benches import, netlists every schematic, draws the g bank, and runs the whole modulator at the typical corner, printing its figures. `make check` is the test command: it runs the pytest tests and then `signoff run` on every configuration in signoff/, one after another. `make crossed` runs the crossed corners (doc/crossed_corners.md), outside CI. `.ci/run` installs the tools where they are missing and runs `make check` on a fresh machine, then prints signoff/pending.
 
 The project needs `signoff`, the sign-off command that is installed on these machines, besides ngspice, xschem, Magic and the SKY130 PDK under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
 

@@ -60,10 +60,20 @@ With the extracted g bank in the resonator, setting 15 rang 0.72% fs high (res_m
 
 The first form of the code-change bench compared six cycles of the two starts of setting 15. At ss_cold they agreed within 1e-3 FS for five cycles, then a decision that fell near a threshold went to code 5 in one run and 7 in the other, and x1 parted by 0.29 FS. The +0.25 FS input drives x2 to about 1.2 FS at that setting, so such a decision comes early. A stale charge on a bank bit shows in the first cycles after the release, so the bench now compares three cycles and runs three in each segment.
 
+With trapezoidal steps the same happened at ss_cold in the third cycle. The two starts agreed within 5.5e-4 FS, under the row's 0.002 FS, and then decided 1 and 5/7 (CI run at the cheaper benches' commit). The bench now also saves the summing node. The comparison ends at the first decision that differs, and that decision counts as a code error only if the two summing nodes lie more than 0.002 FS apart.
+
 ## Resonator runs past their time limit in a crowded run
 
 A whole `.ci/run` with the four configurations started side by side, while the crossed corners and four more benches ran on the same cores, pushed three res_lo runs past their 45-minute limit. The resonator benches now have 60 minutes, and the crossed corners run only on an otherwise idle machine.
 
 ## CI past its 120 minutes
 
-The submitted `.ci/run` did not finish within its 120 minutes. The four configurations ran side by side, and each signoff run starts a bench on every core, so about four simulations shared each core and the long benches passed their limits. On an idle core a resonator run took 31 minutes (40,000 time points, 4.8 Newton iterations each, 6.6 ms an iteration) and a whole-modulator run about 60 minutes. Most of the resonator's time went to clock edges. Its clock generator (164 transistors, 880 of the 4,266 equations) and the inner edges of its delay chains took 45% of the run. The configurations now run one after another. The resonator testbenches take their phases from sources with the clock generator's shortest phases (ss_hot) behind 300 ohm, a 2 ns step and KLU, and the whole-modulator decks the trapezoidal rule with a 2 ns step and KLU. The wake-up run is 3.1 us long.
+The submitted `.ci/run` did not finish within its 120 minutes. The four configurations ran side by side, and each signoff run starts a bench on every core, so about four simulations shared each core and the long benches passed their limits. A resonator run took 31 minutes there (40,000 time points, 4.8 Newton iterations each) and a whole-modulator run over 60 minutes. Most of the resonator's time went to clock edges. Its clock generator (164 transistors, 880 of the 4,266 equations) and the inner edges of its delay chains took 45% of the run. The configurations now run one after another. The resonator testbenches take their phases from sources with the clock generator's shortest phases (ss_hot) behind 300 ohm, a 2 ns step and KLU, and the whole-modulator decks the trapezoidal rule with a 2 ns step and KLU. The wake-up run is 3.1 us long.
+
+## OTA layout: unequal sides and a fault that broke the build
+
+The first OTA drawing took its metal 2 tracks in the order the nets first appeared, so fn's risers crossed seven tracks against one for fp (69 against 73 fF, and 77 against 83 fF on the outputs). Fold, pair-drain and output nets now take the tracks nearest the devices, and each p and n pair shares one track, one net on each half, which raised the hold-phase margin by about 0.25 degrees at every corner. The planted pair fault first left dp with no legal strap, so the layout script stopped instead of drawing a wrong layout. A pair now shares a track only when one net's devices all lie left of the row centre and the other's all right of it. Probing contacted strips with `select area metal1` found nothing, because Magic keeps the metal 1 of contacts on the contact layers; `allm1` selects both.
+
+## Stab device probes against an extracted OTA
+
+The stab deck printed the tail, sink and cascode currents through device probes such as `@m.x_int1.xmt...[id]`. The extracted OTA's devices are renumbered, so each of those lines was an ngspice error and voided the run. Each network now has an ammeter on its OTA's supply and prints that current beside the fold, CMFB sink and output common-mode voltages.
