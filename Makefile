@@ -4,9 +4,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps schematics layout sim check test signoff crossed coefficients clean
+.PHONY: all deps schematics layout extracted sim check test signoff crossed coefficients clean
 
-all: $(NETLISTS) layout
+all: $(NETLISTS) layout extracted
 
 # xschem exits 1 without a netlist where HOME has no .xschem folder.
 build/xschem/%.spice: xschem/%.sch
@@ -29,6 +29,17 @@ build/layout/%.gds: layout/%.tcl
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1
 	@test -s $@ || (tail -5 build/layout/$*.log; exit 1)
+
+# Magic extracts every finger of the drawn OTA as a transistor; the benches
+# take that extraction with each device's fingers joined.
+extracted: build/extracted/ota_merged.spice
+
+build/extracted/ota.spice: build/layout/ota.gds build/xschem/ota.spice signoff/ota.toml
+	signoff extract signoff/ota.toml ota >build/layout/ota_extract.log 2>&1 || (tail -5 build/layout/ota_extract.log; exit 1)
+	@test -s $@
+
+build/extracted/ota_merged.spice: build/extracted/ota.spice layout/merge_fingers.py
+	python3 layout/merge_fingers.py $< $@
 
 # Python packages the benches and tests import; tools come from the machine.
 deps: build/.deps

@@ -12,16 +12,19 @@ The locked corners are tt, ss_cold (ss, 1.7 V, -40 C, high R and C), ss_hot (ss,
 
 ## Results
 
-One `make crossed` run on the schematic netlists with the extracted g bank, at the commit that adds this page. It ran beside a whole `.ci/run` on the same machine at a lower priority.
+One run of `signoff run corners/crossed.toml -j 6` (the run of `make crossed`, on six cores) at commit 80bd9e8, on the schematic netlists with the extracted g bank and the OTA's schematic, with two other simulations beside it.
 
 | bench, figure | limit | ff_hot_low | ff_cold_high | ss_cold_high | ss_hot_lowrc | ff_hot_highrc |
 |---|---|---|---|---|---|---|
 | stab pm_big_deg | ≥ 60 | 94.4 | 91.1 | 92.9 | 99.4 | 92.4 |
 | stab pm_small_deg | ≥ 60 | 65.2 | 63.9 | 64.7 | 62.9 | 70.5 |
 | stab pm_cm_deg | ≥ 60 | 76.0 | 74.3 | 75.6 | 77.8 | 77.0 |
+| settle t_settle_ns | ≤ 40 | 40.4 | 30.0 | 50.9 | 41.5 | 52.2 |
+| res_mm err_pct_fs, setting 15, nominal draw | ≤ 0.1 | 0.111 | 0.098 | 0.116 | 0.107 | 0.130 |
 | switch tau_max_ns | ≤ 4 | 0.78 | 0.64 | 1.44 | 1.15 | 0.95 |
 | cmp_offset offset_mv, nominal devices | ≤ 3 | -0.12 | -0.12 | -0.12 | -0.12 | -0.12 |
+| wake t_bias_ns | ≤ 1000 | 104 | 100 | 117 | 107 | 117 |
+| wake faults | 0 | 0 | 0 | 0 | 0 | 0 |
+| pd ipd_ua at 85 C or the corner's temperature | < 1 (stretch) | 0.028 | 0.007 | 0.009 | 0.017 | 0.033 |
 
-Every figure that was measured meets its row. The comparator bench resolves its offset in steps of its 0.3 mV ramp, so the nominal devices read the same step at every corner.
-
-Not measured: settle and res_mm reached their time limit at every crossed corner while the CI run held the cores, and wake and pd were stopped unfinished when the run was ended for lack of session time. The crossed settling and resonance would be expected to follow the locked corners, where integrator_settling and resonance_high are still open (signoff/pending). No block stopped working in the benches that finished, so no case was added to signoff/review.toml from this run.
+Every block works at every crossing. The phase margins, the input switch, the comparator, the wake-up and the power-down current meet their rows. integrator_settling misses 40 ns at four crossings (up to 52.2 ns with fast transistors and high capacitors) and the setting-15 ring misses 0.1% fs at four (up to 0.130% fs at the same corner), as both rows do at the locked corners, where they stay open in signoff/pending. No new case came from these crossings, so none was added to signoff/review.toml. The comparator bench resolves its offset in steps of its 0.3 mV ramp, so the nominal devices read the same step at every corner. pd runs at the crossing's own temperature, so its -40 C figures are not the 85 C stretch row's.
