@@ -19,31 +19,31 @@ The loop and its coefficients follow the reference paper's programmable resonato
 
 ## Results
 
-The figures below come from one `.ci/run` in a clean clone with an empty HOME, on ngspice 45 through `signoff`, at commit 474bb82. It ran alone on this machine's 8 cores and took 52 minutes. The leaf cells are their xschem netlists with junction areas and the SPICE levels' estimated wire loads, and the g bank is its extracted layout (Magic, capacitance only) in every models configuration. Nothing comes from the model yet. The later commits add the OTA's layout in its own configuration, the stab deck's supply ammeters and the code-change comparison; their figures are named where they are given.
+The figures below come from one `.ci/run` in a clean clone with an empty HOME, on ngspice 45 through `signoff`, at commit 7a6b38f. It ran alone on this machine's 8 cores and took 50 minutes. The leaf cells are their xschem netlists with junction areas and the SPICE levels' estimated wire loads. The g bank and the OTA are their extracted layouts (Magic, capacitance only) in every models configuration; both OTAs are the one drawn cell, simulated from its extraction with each device's fingers joined. Nothing comes from the model yet. The later commits only move the layout scripts' shared procedures into one file, which leaves the extracted netlists unchanged, and edit documents.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
-| integrator1_swing, DC setting, +0.25 FS (V) | ≤ 0.5 | 0.172 | 0.315 | 0.236 | 0.115 | met |
-| integrator2_swing (V) | ≤ 0.5 | 0.054 | 0.083 | 0.075 | 0.046 | met |
+| integrator1_swing, DC setting, +0.25 FS (V) | ≤ 0.5 | 0.184 | 0.256 | 0.241 | 0.116 | met |
+| integrator2_swing (V) | ≤ 0.5 | 0.061 | 0.082 | 0.077 | 0.046 | met |
 | no_overload (cycles) | 0 | 0 | 0 | 0 | 0 | met |
-| dc_mean_code (FS) | ≤ 0.01 | 0.00048 | 0.00048 | 0.00048 | 0.00048 | met |
-| model_agreement (%) | ≤ 10 | 36.8 | 66.4 | 64.5 | 30.4 | pending |
+| dc_mean_code (FS) | ≤ 0.01 | 0.0014 | 0.00048 | 0.00048 | 0.00048 | met |
+| model_agreement (%) | ≤ 10 | 52.6 | 66.9 | 65.3 | 30.1 | pending |
 | hi_setting_tone (FS) | ≤ 0.01 | 0.0024 | | | | met |
-| supply_current (mA) | ≤ 1.6 | 1.535 | | | | met |
-| resonance_low, setting 1 (% fs) | ≤ 0.1 | 0.0225 | 0.0191 | 0.0191 | 0.0273 | met |
-| resonance_mid, setting 8 (% fs) | ≤ 0.1 | 0.0361 | 0.0489 | 0.0431 | 0.0451 | met |
-| resonance_high, setting 15 (% fs) | ≤ 0.1 | 0.0961 | 0.324 | 0.280 | 0.104 | pending |
-| integrator_settling (ns) | ≤ 40 | 43.9 | 63.7 | 62.4 | 33.8 | pending |
-| pm_largest_load (deg) | ≥ 60 | 94.0 | 95.2 | 98.1 | 92.6 | met |
-| pm_smallest_load (deg) | ≥ 60 | 64.9 | 64.3 | 65.7 | 66.6 | met |
-| pm_common_mode (deg) | ≥ 60 | 75.7 | 82.5 | 77.5 | 77.5 | met |
-| wake_bias (ns) | ≤ 1000 | 113 | 126 | 123 | 100 | met |
+| supply_current (mA) | ≤ 1.6 | 1.519 | | | | met |
+| resonance_low, setting 1 (% fs) | ≤ 0.1 | 0.0225 | 0.0191 | 0.0192 | 0.0273 | met |
+| resonance_mid, setting 8 (% fs) | ≤ 0.1 | 0.0366 | 0.0515 | 0.0447 | 0.0456 | met |
+| resonance_high, setting 15 (% fs) | ≤ 0.1 | 0.101 | 0.348 | 0.303 | 0.105 | pending |
+| integrator_settling (ns) | ≤ 40 | 44.6 | 65.7 | 65.1 | 34.6 | pending |
+| pm_largest_load (deg) | ≥ 60 | 92.7 | 93.9 | 96.6 | 91.3 | met |
+| pm_smallest_load (deg) | ≥ 60 | 64.3 | 63.2 | 64.9 | 65.5 | met |
+| pm_common_mode (deg) | ≥ 60 | 79.4 | 84.0 | 80.0 | 82.0 | met |
+| wake_bias (ns) | ≤ 1000 | 110 | 122 | 122 | 103 | met |
 | wake_normal (cycles) | 0 | 0 | 0 | 0 | 0 | met |
 | powerdown_current at 85 C (uA), stretch | < 1 | 0.021 | 0.017 | 0.017 | 0.033 | met |
 
 hi_setting_tone and supply_current are set at the typical corner alone. Rows marked pending carry their reasons in signoff/pending, and the model, trim, logic and flow rows have no bench yet. The resonator rows come from testbenches whose phases are sources with the clock generator's shortest phases (ss_hot) behind 300 ohm; the clock generator itself is in the whole-modulator and wake-up runs.
 
-The OTAs' DC gain in their integrator networks (stab) is at least 71.7 dB at every corner (75.7 dB for the first OTA and 75.4 dB for the second at tt). With the outputs 0.25 V apart a side it is 67.0 dB for the first OTA at ff_hot, short of the plan's 70 dB there.
+The extracted OTA costs a little everywhere against its schematic (the `.ci/run` at commit 474bb82): integrator_settling 0.7 to 2.7 ns, resonance_high 0.001 to 0.024% fs (0.096% fs at tt before, now just over the row), and pm_smallest_load 0.6 to 1.1 degrees. The first OTA's DC gain in its integrator network is 75.7, 75.8, 75.2 and 71.7 dB at tt, ss_cold, ss_hot and ff_hot, extracted as on the schematic (the OTA configuration's stab runs). With the outputs 0.25 V apart a side it is 67.0 dB at ff_hot, short of the plan's 70 dB there.
 
 The project's own rows (signoff/review.toml), from the same run:
 
@@ -51,14 +51,14 @@ The project's own rows (signoff/review.toml), from the same run:
 |---|---|---|---|
 | input_switch_tau, ss_cold (ns) | ≤ 4 | 2.43 | met |
 | comparator_offset, sigma of 20 draws at tt (mV) | ≤ 3 | 2.10 | met |
-| resonance_mismatch, setting 15, 20 draws at tt (% fs) | ≤ 0.1 | 0.087 to 0.109 | pending |
-| code_change_start, tt and ss_cold (FS) | ≤ 0.002 | 0.00033, 0.29 | see below |
-| code_change_codes (cycles) | 0 | 0, 1 | see below |
-| resonance_mid_short, setting 8, tt and ss_cold (% fs) | ≤ 0.1 | 0.038, 0.046 | met |
+| resonance_mismatch, setting 15, 20 draws at tt (% fs) | ≤ 0.1 | 0.093 to 0.115 | pending |
+| code_change_start, tt and ss_cold (FS) | ≤ 0.002 | 0.00036, 0.00073 | met |
+| code_change_codes (cycles) | 0 | 0, 0 | met |
+| resonance_mid_short, setting 8, tt and ss_cold (% fs) | ≤ 0.1 | 0.038, 0.050 | met |
 
-At ss_cold the two starts of the code-change bench agreed within 5.5e-4 FS for two cycles, and a decision near a threshold then went two ways (doc/failures.md). The bench now ends its comparison at the first decision that differs and counts it only if the summing nodes lie more than 0.002 FS apart. With that comparison `signoff sim signoff/review.toml code_change` gives 0.00033 FS and no code error over three cycles at tt, and 0.00083 FS and no code error at ss_cold, where the third decision ends the comparison.
+The code-change bench ends its comparison at the first decision that differs between its two starts and counts it only if their summing nodes lie more than 0.002 FS apart. At ss_cold the third decision went two ways with the summing nodes within that, as it did in the earlier CI run, where the bench still compared every cycle and failed (doc/failures.md).
 
-The first OTA is drawn (below). Its configuration (signoff/ota.toml) passes DRC and LVS and catches its layout fault. Its phase margin in the first integrator's networks, extracted OTA with the schematic bias, is 65.96 degrees at tt, 67.05 at ss_cold, 67.85 at ss_hot and 65.37 at ff_hot (`signoff run signoff/ota.toml` at commit 80bd9e8), against 66.6 to 69.9 on the schematic. The row itself stays open, because signoff measures it only once the bias cell is drawn too (signoff/pending). The g bank's configuration (signoff/bank_g.toml) passes DRC and LVS and catches its layout fault, and its settling item with the other cells as schematics reads 43.0 ns at tt, 63.4 at ss_cold, 61.5 at ss_hot and 33.6 at ff_hot. The drawn OTA is not yet in the models configurations, which still simulate its schematic: Magic extracts its 338 fingers as separate transistors against the schematic's 66, which by device count would add half again to a whole-modulator run and nearly double a resonator run. Crossed corners are in doc/crossed_corners.md.
+The OTA's own configuration (signoff/ota.toml) passes DRC and LVS and catches its layout fault. Its phase margin in the first integrator's networks, with Magic's extraction of the OTA and the schematic bias, is 65.96 degrees at tt, 67.05 at ss_cold, 67.85 at ss_hot and 65.37 at ff_hot, against 66.6 to 69.9 on the schematic; the extraction with joined fingers gives 66.07 at tt. The row itself stays open, because signoff measures it only once the bias cell is drawn too (signoff/pending). The g bank's configuration (signoff/bank_g.toml) passes DRC and LVS and catches its layout fault, and its settling item with the other cells as schematics reads 44.4 ns at tt, 64.6 at ss_cold, 62.4 at ss_hot and 34.0 at ff_hot. Crossed corners are in doc/crossed_corners.md.
 
 ## Layout
 
@@ -72,16 +72,16 @@ The first OTA (layout/ota.tcl) is drawn in eight rows, mirrored about its centre
 
 ## Simulation cost
 
-Analysis time of one run of each bench in the CI run above, with eight runs sharing the machine's 8 cores (so on the high side of an idle core):
+Analysis time of one run of each bench in the CI run above (review, bank_g and ota benches from the run at commit 474bb82, as wall time), with eight runs sharing the machine's 8 cores, so on the high side of an idle core:
 
 | bench | runs in CI | time of one run |
 |---|---|---|
-| mod | 4 corners | 33 to 37 min |
-| mod_hi | tt | 37 min |
-| res_lo, res_mid, res_hi | 4 corners each | 8.3 to 12.0 min |
-| wake | 4 corners | 2.7 to 3.5 min |
+| mod | 4 corners | 29 to 35 min |
+| mod_hi | tt | 33 min |
+| res_lo, res_mid, res_hi | 4 corners each | 8.7 to 10.5 min |
+| wake | 4 corners | 2.7 to 3.1 min |
 | settle | 4 corners | about 3 min |
-| pd | 4 corners | 21 to 25 s |
+| pd | 4 corners | 22 to 24 s |
 | stab | 4 corners | 10 s |
 | res_mm (review) | 20 draws at tt | under 1 min a draw |
 | code_change (review) | tt, ss_cold | about 2 min |
@@ -91,7 +91,7 @@ Analysis time of one run of each bench in the CI run above, with eight runs shar
 | int1_settle (bank_g) | 4 corners | about 3 min |
 | ota_stab (ota) | 4 corners | 1 to 1.5 min with the extracted OTA |
 
-The sum is about 375 core-minutes, and the configurations run one after another, each spreading its benches over every core. On 8 cores `.ci/run` took 52 minutes; on a 2-core machine it would need about three hours, over the 120 minutes that CI allows. The whole-modulator runs (1,034 MOSFETs, 300 cycles) are the largest part.
+The sum is about 350 core-minutes, and the configurations run one after another, each spreading its benches over every core. On 8 cores `.ci/run` took 50 minutes; on a 2-core machine it would need about three hours, over the 120 minutes that CI allows. The whole-modulator runs (1,034 MOSFETs, 300 cycles) are the largest part, so they are the next cost to cut.
 
 The cost came down from the first CI run, which did not finish within 120 minutes. The resonator testbenches take their phases from sources with the clock generator's shortest phases behind 300 ohm, which halved their time: the generator's 164 transistors and the inner edges of its delay chains were 45% of it. Every transient deck uses the trapezoidal rule with steps of at most 2 ns and KLU. Against 0.25 ns steps, that moves the ring at setting 15 by 0.0004% fs, where 5 ns steps move it by 0.004% fs and Gear at 5 ns by 0.038% fs. In the whole modulator it took 0.44 times the time of the former Gear with 10 ns steps over the first 60 cycles, with the same mean code. The wake-up run is 3.1 us long, and every transient deck saves only the vectors its script reads.
 
@@ -111,7 +111,7 @@ The project needs `signoff`, the sign-off command that is installed on these mac
 | folder | contents |
 |---|---|
 | xschem/ | leaf cells, one xschem schematic a block; xschem/draw/ holds the scripts that wrote them |
-| layout/ | Magic Tcl scripts that draw the laid-out cells (the g bank) |
+| layout/ | Magic Tcl scripts that draw the g bank and the OTA, with their shared procedures, and the script that joins the fingers of the OTA's extraction |
 | spice/ | hand-written levels above the leaves: integrators, resonator, quantizer, top |
 | benches/ | ngspice testbenches and the measurement scripts they call |
 | model/ | coefficient table and the loop model (numpy, scipy) |

@@ -35,7 +35,7 @@ The codes of the 16 settings are in doc/settings.md, written by model/coefficien
 
 ## Results
 
-The measured figures, with the run that made each, are in the results table of the README. They come from the schematic netlists, with the g bank's extracted layout wherever the models configurations simulate it; nothing comes from the model yet. Supply currents are taken from vdd alone; the references and the input come from the testbench (50 ohm references, 100 ohm input sources), and the ladder draws about 11 uA from vrefp.
+The measured figures, with the run that made each, are in the results table of the README. They come from the schematic netlists, with the extracted layouts of the g bank and of the OTA (both OTAs are the one drawn cell) wherever the models configurations simulate them. Nothing comes from the model yet. Supply currents are taken from vdd alone; the references and the input come from the testbench (50 ohm references, 100 ohm input sources), and the ladder draws about 11 uA from vrefp.
 
 ## Calibration
 
