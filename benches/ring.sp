@@ -3,7 +3,7 @@
 * The DAC's references are both vcm, so it carries its load and injects nothing.
 * A 0.2 FS input pulse over one phase-1 sample excites the ring.
 *
-* The phases come from ideal sources, not from the clock generator. Its 164
+* The phases come from pulse sources, not from the clock generator. Its 164
 * transistors and their internal edges took 45% of the run's time. The sources
 * copy the clock generator's phases at ss_hot, the corner where they are
 * shortest (ph1 47.3 ns, ph2 45.2 ns between 50% points, against 48.1 and

@@ -66,7 +66,7 @@ The g bank (layout/bank_g.tcl) is a 24 by 18 array of 2.2 um MIM units, the inne
 
 ![g bank layout](doc/bank_g_layout.png)
 
-The first OTA (layout/ota.tcl) is drawn in eight rows, mirrored about its centre line: the pMOS sources and tail, the output cascodes, the input pair, the input cascodes with the fold devices, the sinks, the bias, the CMFB switches and logic, and the CMFB capacitors. The input pair is interdigitated ABBA in four groups of 14 fingers. The fold, pair-drain and output nets take the tracks nearest their devices, and each p and n pair shares one track, so the two sides carry 64.9 and 65.8 fF on the fold nodes and 74.5 and 75.0 fF on the outputs. The cell is 20,500 um² (136 by 151 um), with 2,059 fF of extracted wiring.
+The first OTA (layout/ota.tcl) is drawn in eight rows, mirrored about its centre line: the pMOS sources and tail, the output cascodes, the input pair, the input cascodes with the fold devices, the sinks, the bias, the CMFB switches and logic, and the CMFB capacitors. The input pair is interdigitated ABBA in four groups of 14 fingers. The fold, pair-drain and output nets take the tracks nearest their devices, and each p and n pair shares one track, so the two sides carry 64.9 and 65.8 fF on the fold nodes and 74.5 and 75.0 fF on the outputs (Magic's extraction through `signoff extract`, while drawing). The cell is 20,500 um² (136 by 151 um), with 2,059 fF of extracted wiring (the CI run above).
 
 ![first OTA layout](doc/ota_layout.png)
 
@@ -89,11 +89,11 @@ Analysis time of one run of each bench in the CI run above (review, bank_g and o
 | cmp_offset (review) | 20 draws at tt | 3 s a draw |
 | switch (review) | ss_cold | 14 s |
 | int1_settle (bank_g) | 4 corners | about 3 min |
-| ota_stab (ota) | 4 corners | 1 to 1.5 min with the extracted OTA |
+| ota_stab (ota) | 4 corners | 0.7 to 1.5 min with Magic's extraction of the OTA (runs while drawing it) |
 
 The sum is about 350 core-minutes, and the configurations run one after another, each spreading its benches over every core. On 8 cores `.ci/run` took 50 minutes; on a 2-core machine it would need about three hours, over the 120 minutes that CI allows. The whole-modulator runs (1,034 MOSFETs, 300 cycles) are the largest part, so they are the next cost to cut.
 
-The cost came down from the first CI run, which did not finish within 120 minutes. The resonator testbenches take their phases from sources with the clock generator's shortest phases behind 300 ohm, which halved their time: the generator's 164 transistors and the inner edges of its delay chains were 45% of it. Every transient deck uses the trapezoidal rule with steps of at most 2 ns and KLU. Against 0.25 ns steps, that moves the ring at setting 15 by 0.0004% fs, where 5 ns steps move it by 0.004% fs and Gear at 5 ns by 0.038% fs. In the whole modulator it took 0.44 times the time of the former Gear with 10 ns steps over the first 60 cycles, with the same mean code. The wake-up run is 3.1 us long, and every transient deck saves only the vectors its script reads.
+The cost came down from the first CI run, which did not finish within 120 minutes. The resonator testbenches take their phases from sources with the clock generator's shortest phases behind 300 ohm, which halved their time: the generator's 164 transistors and the inner edges of its delay chains were 45% of it. Every transient deck uses the trapezoidal rule with steps of at most 2 ns and KLU. Against 0.25 ns steps, that moves the ring at setting 15 by 0.0004% fs, where 5 ns steps move it by 0.004% fs and Gear at 5 ns by 0.038% fs. In the whole modulator it took 0.44 times the time of the former Gear with 10 ns steps over the first 60 cycles, with the same mean code. These comparisons come from shortened runs at tt while designing (51 resonator cycles and 61 whole-modulator cycles, schematic with the extracted g bank and the OTA's schematic, six runs at a time on the 8 cores). The wake-up run is 3.1 us long, and every transient deck saves only the vectors its script reads.
 
 ## Set-up
 

@@ -72,8 +72,12 @@ The submitted `.ci/run` did not finish within its 120 minutes. The four configur
 
 ## OTA layout: unequal sides and a fault that broke the build
 
-The first OTA drawing took its metal 2 tracks in the order the nets first appeared, so fn's risers crossed seven tracks against one for fp (69 against 73 fF, and 77 against 83 fF on the outputs). Fold, pair-drain and output nets now take the tracks nearest the devices, and each p and n pair shares one track, one net on each half, which raised the hold-phase margin by about 0.25 degrees at every corner. The planted pair fault first left dp with no legal strap, so the layout script stopped instead of drawing a wrong layout. A pair now shares a track only when one net's devices all lie left of the row centre and the other's all right of it. Probing contacted strips with `select area metal1` found nothing, because Magic keeps the metal 1 of contacts on the contact layers; `allm1` selects both.
+The first OTA drawing took its metal 2 tracks in the order the nets first appeared, so fn's risers crossed seven tracks against one for fp (69 against 73 fF, and 77 against 83 fF on the outputs, Magic's extraction while drawing). Fold, pair-drain and output nets now take the tracks nearest the devices, and each p and n pair shares one track, one net on each half, which raised the hold-phase margin by about 0.25 degrees at every corner (stab runs on the extracted OTA while drawing). The planted pair fault first left dp with no legal strap, so the layout script stopped instead of drawing a wrong layout. A pair now shares a track only when one net's devices all lie left of the row centre and the other's all right of it. Probing contacted strips with `select area metal1` found nothing, because Magic keeps the metal 1 of contacts on the contact layers; `allm1` selects both.
 
 ## Stab device probes against an extracted OTA
 
 The stab deck printed the tail, sink and cascode currents through device probes such as `@m.x_int1.xmt...[id]`. The extracted OTA's devices are renumbered, so each of those lines was an ngspice error and voided the run. Each network now has an ammeter on its OTA's supply and prints that current beside the fold, CMFB sink and output common-mode voltages.
+
+## Extracted OTA too large to simulate
+
+Magic extracts each finger of the drawn OTA as a transistor, 338 against the schematic's 66. In the models configurations that would have added half again to every whole-modulator run and nearly doubled every resonator run, by device count, at a CI time that was already the project's largest risk. layout/merge_fingers.py now joins each device's parallel fingers into one multi-finger device with their summed junction areas and keeps every extracted capacitor, and the configurations name that netlist with `extracted`, which signoff matches against the schematic. At tt the joined netlist gives a hold-phase margin of 66.07 degrees where Magic's own gives 65.96 (stab runs while designing, extracted OTA, schematic bias).
