@@ -56,6 +56,11 @@ xsum vdd 0 x1p x1n x2p x2n vcm vcm vcm sump sumn ph1d ph1db ph2d ph2db rstc rstc
 + a0 a1 a2 a3 a4 aneg summer
 
 .save v(x1p) v(x1n) v(x2p) v(x2n) v(ph1) v(ph2)
+* The 0.1% band of a 0.165 V step is 0.17 mV, under what the default relative
+* tolerance lets each 0.9 V node stray by. At 1e-3 a change of a driver's size
+* moved the first step's settling time by 4.5 ns; at 3e-4, 1e-4 and 1e-5 both
+* steps agree within 0.02 ns, and 3e-4 takes half the time of 1e-4.
+.option reltol=3e-4
 .tran 0.05n 1.41u 850n 0.2n
 .control
 set num_threads=1

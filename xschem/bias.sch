@@ -39,18 +39,18 @@ C {lab_pin.sym} 1240 170 2 0 {name=l17 sig_type=std_logic lab=xr}
 C {lab_pin.sym} 1240 230 2 0 {name=l18 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 200 0 0 {name=l19 sig_type=std_logic lab=vss}
 T {about 7 kohm, 10 uA at tt} 1180 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 200 0 0 {name=MO1 W=25 L=2 nf=25 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 200 0 0 {name=MO1 W=21 L=2 nf=21 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 230 2 0 {name=l20 sig_type=std_logic lab=ib1}
 C {lab_pin.sym} 1480 200 0 0 {name=l21 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 1520 170 2 0 {name=l22 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1520 200 2 0 {name=l23 sig_type=std_logic lab=vdd}
-T {10 uA, 25 fingers} 1440 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1760 200 0 0 {name=MO2 W=22 L=2 nf=22 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {8.4 uA, 21 fingers} 1440 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1760 200 0 0 {name=MO2 W=26 L=2 nf=26 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 230 2 0 {name=l24 sig_type=std_logic lab=ib2}
 C {lab_pin.sym} 1740 200 0 0 {name=l25 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 1780 170 2 0 {name=l26 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1780 200 2 0 {name=l27 sig_type=std_logic lab=vdd}
-T {8.8 uA, 22 fingers: the second OTA at 0.88 times the first, same node voltages} 1700 245 0 0 0.2 0.2 {}
+T {10.4 uA, 26 fingers: the second OTA at 1.24 times the first, because the g bank and summer load x2 while it settles} 1700 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2020 200 0 0 {name=MSU W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2040 230 2 0 {name=l28 sig_type=std_logic lab=st}
 C {lab_pin.sym} 2000 200 0 0 {name=l29 sig_type=std_logic lab=enb}

@@ -6,13 +6,13 @@ s = Cell(ports)
 
 # shared bottom plates
 for side in "pn":
-    s.tg(f"x{side}", f"bot{side}", "ph2d", "ph2db", comment="sample x1 in phase 2, shared by all bits")
-    s.tg(f"bot{side}", "vcm", "ph1d", "ph1db", comment="bottom plates to vcm while integrating")
+    s.tg(f"x{side}", f"bot{side}", "ph2d", "ph2db", wn=8, wp=16, comment="sample x1 in phase 2, shared by all bits; 8/16 um for x2 settling at ss")
+    s.tg(f"bot{side}", "vcm", "ph1d", "ph1db", wn=8, wp=16, comment="bottom plates to vcm while integrating")
 
 # gated bits
 for k in range(bits):
     weight = 14 * 2 ** k
-    w = round(0.03 * weight, 2)
+    w = round(0.06 * weight, 2)
     s.inv(f"c{k}", f"c{k}b", comment=f"bit {k} enable")
     s.gate_clock("ph2", f"c{k}", f"c{k}b", f"ph2_{k}", comment="gated sampling clock, low when off")
     s.gate_clock("ph1", f"c{k}", f"c{k}b", f"ph1_{k}", comment="gated integrating clock")

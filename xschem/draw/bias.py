@@ -13,8 +13,8 @@ s.nfet("MN2", d="vp", g="vn", s="xr", W=6, L=2, mult=4, comment="4x MN1, so gm o
 s.res("RB", "xr", "vss", "vss", L=14.8, w="0p69", comment="about 7 kohm, 10 uA at tt")
 
 # OUTPUTS
-s.pfet("MO1", d="ib1", g="vp", s="vdd", W=25, L=2, nf=25, comment="10 uA, 25 fingers")
-s.pfet("MO2", d="ib2", g="vp", s="vdd", W=22, L=2, nf=22, comment="8.8 uA, 22 fingers: the second OTA at 0.88 times the first, same node voltages")
+s.pfet("MO1", d="ib1", g="vp", s="vdd", W=21, L=2, nf=21, comment="8.4 uA, 21 fingers")
+s.pfet("MO2", d="ib2", g="vp", s="vdd", W=26, L=2, nf=26, comment="10.4 uA, 26 fingers: the second OTA at 1.24 times the first, because the g bank and summer load x2 while it settles")
 
 # START-UP
 s.pfet("MSU", d="st", g="enb", s="vdd", W=0.42, L=8, comment="weak pull-up, under 1 uA")
