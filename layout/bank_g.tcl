@@ -96,12 +96,21 @@ for {set i 0} {$i < $columns} {incr i} {
 
 # TOP-PLATE BUSES
 
+# Each bit's p and n buses lie side by side, and a vss shield separates one
+# bit's pair from the next. An unselected bit's top plate floats with its
+# bottom plate, so any coupling to another bit's bus would add to that bit.
 set busy {}
+set shieldy {}
+set y -2.85
 foreach net $topnets {
-    set y [expr {-2.85 - [llength $busy] * 1.0}]
+    if {[llength $busy] && [string index $net end] eq "p"} {
+        lappend shieldy $y
+        set y [expr {$y - 1.0}]
+    }
     lappend busy $y
     set bus($net) $y
     set busx($net) {}
+    set y [expr {$y - 1.0}]
 }
 foreach i [array names column] {
     lassign $column($i) net top
@@ -111,17 +120,18 @@ foreach i [array names column] {
     lappend busx($net) $x
 }
 
-# Drop positions for the top-plate nets, clear of the gap tracks
+# Drop positions for the top-plate nets, clear of the gap tracks and of the
+# shields between columns
 set drops {}
 for {set i 0} {$i < $columns} {incr i} {
-    lappend drops [expr {$i * $pitchx - 0.6}] [expr {$i * $pitchx + 0.6}]
+    lappend drops [expr {$i * $pitchx}] [expr {$i * $pitchx + 1.0}]
 }
 
 # GATE ROWS
 
 set gap 0.3
 set pitcht 0.6
-set globals {vss vdd ph1 ph2 vcmi vgp vgn}
+set globals {vss ph1 ph2 vdd vgp vcmi vgn}  ;# vgp and vgn lie between quiet nets
 
 proc bit_slice {k width} {
     set g g$k
@@ -141,7 +151,7 @@ proc bit_slice {k width} {
         [list hold_p$k nfet_01v8 $width 0.15 vgp $p2 top${k}p vss] \
         [list sample_n$k nfet_01v8 $width 0.15 vcmi $p1 top${k}n vss] \
         [list hold_n$k nfet_01v8 $width 0.15 vgn $p2 top${k}n vss]]
-    return [list $devices [list $g $gb $p1 $p2] [list $gb $p1 $p2 top${k}p top${k}n] [list $gb $p1 $p2] [list top${k}p top${k}n]]
+    return [list $devices [list $g $gb $p1 $p2] [list top${k}p top${k}n $gb $p1 $p2] [list $gb $p1 $p2] [list top${k}p top${k}n]]
 }
 
 proc plate_slice {} {
@@ -156,7 +166,7 @@ proc plate_slice {} {
             [list sample_tg_n$side nfet_01v8_lvt 4 0.35 x$side ph1d bot$side vss] \
             [list hold_tg_n$side nfet_01v8_lvt 4 0.35 bot$side ph2d vcm vss]
     }
-    return [list $devices {ph1d ph1db ph2d ph2db} {xp botp vcm xn botn} {} {}]
+    return [list $devices {ph1d ph1db ph2d ph2db} {botp botn xp vcm xn} {} {}]
 }
 
 proc widths {k} {expr {max(0.42, round(0.03 * 2 ** $k * 100) / 100.0)}}
@@ -174,6 +184,7 @@ proc place_row {name slices ytop x0} {
     foreach slice $slices {
         lassign $slice devices localA localB straps droppers
         set start $x
+        set first [llength $row(devices)]
         foreach net $straps {
             lappend row(straps) [list $net [expr {$x + 0.3}]]
             set x [expr {$x + 0.9}]
@@ -200,7 +211,21 @@ proc place_row {name slices ytop x0} {
             lappend row(devices) [concat $device [list $bbox]]
             set x [expr {[lindex $bbox 2] + $gap}]
         }
-        lappend row(slices) [list $start [expr {$x - $gap}] $localA $localB $droppers]
+
+        # First local track: over the top-plate switches' guard rings, or else
+        # below the slice's devices
+        set low $ytop
+        set lift -0.7
+        foreach device [lrange $row(devices) $first end] {
+            if {[lindex $device 4] in $droppers || [lindex $device 6] in $droppers} {
+                set low [expr {min($low, [lindex $device end 1])}]
+                set lift 0.3
+            }
+        }
+        if {$lift < 0} {
+            foreach device [lrange $row(devices) $first end] {set low [expr {min($low, [lindex $device end 1])}]}
+        }
+        lappend row(slices) [list $start [expr {$x - $gap}] $localA $localB $droppers [expr {$low + $lift}]]
     }
     set row(end) [expr {$x - $gap}]
     set bottom $ytop
@@ -227,11 +252,26 @@ proc touch {name channel net x} {
     lappend spans($name,$channel,$net) $x
 }
 
+# A slice's first two local nets take the tracks nearest its devices, and the
+# rest go below the global tracks. The top-plate nets come first, which keeps
+# their drain stubs short and clear of the vgp and vgn stubs.
 proc index_b {slice net} {
     global globals
     set index [lsearch $globals $net]
-    if {$index >= 0} {return $index}
-    return [expr {[llength $globals] + [lsearch [lindex $slice 3] $net]}]
+    if {$index >= 0} {return [expr {2 + $index}]}
+    set local [lsearch [lindex $slice 3] $net]
+    if {$local < 2} {return $local}
+    return [expr {[llength $globals] + $local}]
+}
+
+# The first two local tracks follow their own slice's devices rather than the
+# row's tallest. Top-plate tracks cross the switches' guard rings, so that a
+# drain stub runs beside its source stub for as short a length as it can.
+proc track_net {name slice net} {
+    global pitcht
+    set index [index_b $slice $net]
+    if {$index < 2} {return [expr {[lindex $slice 5] - $index * $pitcht}]}
+    track_b $name $index
 }
 
 proc slice_of {name x} {
@@ -256,7 +296,7 @@ proc wire_row {name} {
         foreach {net lo hi} [list $left $mx0 [expr {$xc - 0.01}] $right [expr {$xc + 0.01}] $mx1] {
             lassign [probe metal1 $lo $my0 $hi [expr {$gy0 - 0.01}]] sx0 sy0 sx1 sy1
             set sx [expr {($sx0 + $sx1) / 2.0}]
-            set y [track_b $name [index_b $slice $net]]
+            set y [track_net $name $slice $net]
             rect metal1 [expr {$sx - 0.13}] [expr {$y - 0.17}] [expr {$sx + 0.13}] [expr {$sy0 + 0.1}]
             square via1 $sx $y 0.26
             touch $name b $net $sx
@@ -269,7 +309,7 @@ proc wire_row {name} {
         # Body tie at the guard ring's lower left corner
         lassign [probe locali $x0 $y0 $x1 $y1] lx0 ly0
         square mcon [expr {$lx0 + 0.085}] [expr {$ly0 + 0.085}] 0.17
-        set y [track_b $name [index_b $slice $body]]
+        set y [track_net $name $slice $body]
         rect metal1 [expr {$lx0 - 0.045}] [expr {$y - 0.17}] [expr {$lx0 + 0.215}] [expr {$ly0 + 0.23}]
         square via1 [expr {$lx0 + 0.085}] $y 0.26
         touch $name b $body [expr {$lx0 + 0.085}]
@@ -279,7 +319,7 @@ proc wire_row {name} {
         lassign $strap net x
         set slice [slice_of $name [expr {$x + 1.0}]]
         set ya [track_a $name [lsearch [lindex $slice 2] $net]]
-        set yb [track_b $name [index_b $slice $net]]
+        set yb [track_net $name $slice $net]
         rect metal3 [expr {$x - 0.17}] [expr {$yb - 0.17}] [expr {$x + 0.17}] [expr {$ya + 0.17}]
         square via2 $x $ya 0.28
         square via2 $x $yb 0.28
@@ -307,7 +347,7 @@ proc drop_row {name} {
             }
             if {$x eq ""} {error "no drop position for $net in $start..$end, used $used"}
             lappend used $x
-            set y [track_b $name [index_b $slice $net]]
+            set y [track_net $name $slice $net]
             rect metal4 [expr {$x - 0.2}] [expr {$y + 0.25}] [expr {$x + 0.2}] [expr {$bus($net) + 0.2}]
             rect metal3 [expr {$x - 0.25}] [expr {$y - 0.2}] [expr {$x + 0.25}] [expr {$y + 0.75}]
             square via2 $x $y 0.28
@@ -327,7 +367,7 @@ proc draw_tracks {name} {
         if {$channel eq "a"} {
             set y [track_a $name [lsearch [lindex $slice 2] $net]]
         } else {
-            set y [track_b $name [index_b $slice $net]]
+            set y [track_net $name $slice $net]
         }
         set xs [lsort -real $spans($key)]
         rect metal2 [expr {[lindex $xs 0] - 0.3}] [expr {$y - 0.15}] [expr {[lindex $xs end] + 0.3}] [expr {$y + 0.15}]
@@ -360,7 +400,7 @@ foreach name $rownames {
 
 # Bottom-plate runs down the left side to the plate slice
 foreach net {botp botn} run [list $runp $runn] layer {metal3 metal4} top {4.6 2.0} {
-    set y [track_b upper [index_b [slice_of_net upper $net] $net]]
+    set y [track_net upper [slice_of_net upper $net] $net]
     set x [expr {([lindex $run 0] + [lindex $run 1]) / 2.0}]
     rect $layer [lindex $run 0] [expr {$y - 0.3}] [lindex $run 1] [expr {$arraytop + $top}]
     if {$layer eq "metal4"} {
@@ -375,8 +415,8 @@ foreach net {botp botn} run [list $runp $runn] layer {metal3 metal4} top {4.6 2.
 set joinx 0
 foreach name $rownames {set joinx [expr {max($joinx, [set row_${name}(end)] + 1.0)}]}
 foreach net $globals {
-    set index [lsearch $globals $net]
-    set x [expr {$joinx + $index * 0.9}]
+    set index [index_b {} $net]
+    set x [expr {$joinx + [lsearch $globals $net] * 0.9}]
     set ya [track_b upper $index]
     set yb [track_b lower $index]
     rect metal3 [expr {$x - 0.17}] [expr {$yb - 0.17}] [expr {$x + 0.17}] [expr {$ya + 0.17}]
@@ -388,9 +428,31 @@ foreach net $globals {
 
 foreach name $rownames {draw_tracks $name}
 
+set busleft $joinx
 foreach net $topnets {
     set xs [lsort -real $busx($net)]
     rect metal3 [expr {[lindex $xs 0] - 0.4}] [expr {$bus($net) - 0.25}] [expr {[lindex $xs end] + 0.4}] [expr {$bus($net) + 0.25}]
+    set busleft [expr {min($busleft, [lindex $xs 0] - 0.4)}]
+}
+
+# The bus shields reach vss through the upper row's vss join strap, carried up
+# past the row. Only the bit 6 buses reach that far right, and they lie above
+# the first shield.
+set ya [track_b upper [index_b {} vss]]
+foreach y $shieldy {
+    rect metal3 $busleft [expr {$y - 0.25}] [expr {$joinx + 0.17}] [expr {$y + 0.25}]
+}
+rect metal3 [expr {$joinx - 0.17}] $ya [expr {$joinx + 0.17}] [expr {[lindex $shieldy 0] + 0.25}]
+
+# Metal4 shields stand between neighbouring columns from the array's edge to
+# below the last bus, where the gap tracks and drops of different bits would
+# otherwise run side by side with nothing between them.
+set shieldtop [expr {-1.3 - 0.3}]
+set shieldbottom [expr {[lindex $busy end] - 1.5}]
+for {set i 1} {$i < $columns - 2} {incr i} {
+    set x [expr {$i * $pitchx + 2.5}]
+    rect metal4 [expr {$x - 0.2}] $shieldbottom [expr {$x + 0.2}] $shieldtop
+    foreach y $shieldy {square via3 $x $y 0.32}
 }
 
 # PORTS
@@ -407,7 +469,7 @@ proc pin {name row channel index} {
     port make [expr {[lsearch $order $name] + 1}]
 }
 
-foreach net $globals {pin $net upper b [lsearch $globals $net]}
+foreach net $globals {pin $net upper b [index_b {} $net]}
 foreach net {xp vcm xn} {pin $net upper b [index_b [slice_of_net upper $net] $net]}
 foreach net {ph1d ph1db ph2d ph2db} {pin $net upper a [lsearch {ph1d ph1db ph2d ph2db} $net]}
 foreach k {0 1 2} {pin g$k upper a 0}
