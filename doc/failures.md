@@ -81,3 +81,11 @@ The stab deck printed the tail, sink and cascode currents through device probes 
 ## Extracted OTA too large to simulate
 
 Magic extracts each finger of the drawn OTA as a transistor, 338 against the schematic's 66. In the models configurations that would have added half again to every whole-modulator run and nearly doubled every resonator run, by device count, at a CI time that was already the project's largest risk. layout/merge_fingers.py now joins each device's parallel fingers into one multi-finger device with their summed junction areas and keeps every extracted capacitor, and the configurations name that netlist with `extracted`, which signoff matches against the schematic. At tt the joined netlist gives a hold-phase margin of 66.07 degrees where Magic's own gives 65.96 (stab runs while designing, extracted OTA, schematic bias).
+
+## Settling read below the simulator's tolerance
+
+The step testbench ran at ngspice's default relative tolerance of 1e-3, which lets each node near 0.9 V stray by about 0.9 mV, while the 0.1% band of the first integrator's 0.165 V step is 0.17 mV. The step's last 0.1% then followed the tolerance, not the circuit. Halving two drivers' widths in the input branch and the DAC, each on its own, moved the first step's settling time at tt from 40.3 to 35.8 ns (runs while designing the third settling attempt). At 3e-4, 1e-4 and 1e-5 both steps agree within 0.02 ns, so the deck now runs at 3e-4, which takes about twice the time of 1e-3. Figures of integrator_settling and g_bank_settling before this change can be off by a few ns either way.
+
+## C_i1 drawn in the g bank's array, not kept
+
+To make g a ratio of drawn units alone, C_i1 (91 units a side) was drawn into the g bank's common-centroid array, in two mirrored runs of seven columns, and the cell passed DRC and LVS with its layout fault still caught. Its extracted plate fringe per unit came within 0.01 fF of the bits' (own minus cross-side coupling), so the 54 fF estimate beside the schematic C_i1 was already right and the ring did not move by it. The outputs, on the other hand, took about 40 fF to vss, 58 fF between them and 30 fF to the bank's bottom plates a side, which the schematic MIM never had, and the first integrator's step settled 2.0 ns slower at tt, 3.5 ns at ss_cold and 4.7 ns at ss_hot (int1_settle, extracted bank and OTA). The array grew from 15,112 to 27,671 um². The drawing was not merged; C_i1 stays a schematic array with its fringe estimate.
