@@ -138,15 +138,20 @@ short operating-point and AC runs at tt on a copy of it.
        phase. The following hold phase is not used: there the g bank and
        summer sample the other integrator's step, and with the extracted bank
        its coupling moves x1 by 0.5% of its step. Both integrators are printed.
+       The step deck runs at a relative tolerance of 3e-4, because at the
+       default the 0.1% band lay under what each node may stray by.
      - settle at every corner; settle tests in tests/test_measure.py
    * - D4
      - The second OTA ran at 0.64 times the first one's current with the same
        bias resistors, so its fold node sat near 0.25 V.
      - blocks integrator_settling, resonance_high, pm_smallest_load
-     - The bias's second output is 8.8 uA (1.375 times before), and both OTAs
-       take their cascode and sink biases from replicas in the cell, so their
-       node voltages agree within about 20 mV. integrator_settling and
-       resonance_high are still open (signoff/pending).
+     - Both OTAs take their cascode and sink biases from replicas in the
+       cell, so their node voltages agree within about 20 mV. The bias's
+       second output is 10.4 uA against the first's 8.4 uA, because the g
+       bank and the summer load x2 while it settles, and the sampling
+       switches of both integrators are twice as wide. integrator_settling
+       is met at tt and ff_hot and, after three attempts, out of reach at
+       the slow corners within the supply row (signoff/pending).
      - stab (supply currents and node voltages of both OTAs), settle, res_hi
    * - D5
      - Resistor-set cascode gates are PTAT; at ff_hot the input cascode kept

@@ -62,7 +62,7 @@ The OTA's own configuration (signoff/ota.toml) passes DRC and LVS and catches it
 
 ## Layout
 
-The g bank (layout/bank_g.tcl) is a 24 by 18 array of 2.2 um MIM units, the inner 22 by 16 in use and a ring of dummies outside. Each column holds one bit, p and n columns alternate, and a column and its mirror image about the centre hold the same bit, so each bit's units centre on the array. Each unit's top plate reaches its bit on a metal 4 track midway between a p and an n bottom plate, so the track's coupling cancels in the differential charge. The gating transistors sit in two rows below the array. The cell is 15,112 um², with 1,295 fF of extracted wiring. A drawn unit carries about 0.59 fF more between its plates than the model's area gives, so C_i1 carries the same as an estimate until it is drawn.
+The g bank (layout/bank_g.tcl) is a 24 by 18 array of 2.2 um MIM units, the inner 22 by 16 in use and a ring of dummies outside. Each column holds one bit, p and n columns alternate, and a column and its mirror image about the centre hold the same bit, so each bit's units centre on the array. Each unit's top plate reaches its bit on a metal 4 track midway between a p and an n bottom plate, so the track's coupling cancels in the differential charge. The gating transistors sit in two rows below the array, each top-plate track beside its own switches. A bit that is off has a floating top plate that follows its bottom plate, so vss shields run between the bits' top-plate buses and between the columns, and the virtual grounds lie apart in the gate rows. They keep the coupling of any off bit into a selected bit or a virtual ground balanced between the sides within 0.43 fF, where 5.5 fF had moved the ring at setting 15 by 0.05% fs (doc/failures.md). The cell is 15,886 um², with 1,356 fF of extracted wiring. A drawn unit carries about 0.59 fF more between its plates than the model's area gives, so the schematic C_i1 in the input branch carries the same as an estimate (54 fF a side). Drawing C_i1 into this array confirmed that figure within 0.1 fF, but its output wiring slowed the first integrator's step by 2 to 4.7 ns, so that drawing was not kept.
 
 ![g bank layout](doc/bank_g_layout.png)
 

@@ -89,3 +89,9 @@ The step testbench ran at ngspice's default relative tolerance of 1e-3, which le
 ## C_i1 drawn in the g bank's array, not kept
 
 To make g a ratio of drawn units alone, C_i1 (91 units a side) was drawn into the g bank's common-centroid array, in two mirrored runs of seven columns, and the cell passed DRC and LVS with its layout fault still caught. Its extracted plate fringe per unit came within 0.01 fF of the bits' (own minus cross-side coupling), so the 54 fF estimate beside the schematic C_i1 was already right and the ring did not move by it. The outputs, on the other hand, took about 40 fF to vss, 58 fF between them and 30 fF to the bank's bottom plates a side, which the schematic MIM never had, and the first integrator's step settled 2.0 ns slower at tt, 3.5 ns at ss_cold and 4.7 ns at ss_hot (int1_settle, extracted bank and OTA). The array grew from 15,112 to 27,671 um². The drawing was not merged; C_i1 stays a schematic array with its fringe estimate.
+
+## Off bits' tracks in the g bank coupled into the selected bits
+
+With the extracted g bank the ring at setting 15 rang 0.102% fs low at tt, against 0.031% fs with the bank's schematic (short ring fits while designing). A bit that is off has its top plate floating, so its track follows its bottom-plate bus, x2 in phase 1 and vcm in phase 2. Any capacitance from that track to a selected bit's track or to a virtual ground then carries charge into the first integrator as a stray g term. The drawn couplings were not balanced between the sides (top5p to top6n 5.80 fF against 0.63 fF for top5n to top6p, top0p to top1n 4.33 against 0.62 fF, and 1.5 to 1.7 fF from bits 0 to 2 to their virtual grounds). Deleting only those capacitors from the extracted netlist moved the ring to 0.050% fs low. The bank now has vss shields between the bits' top-plate bus pairs and between its columns, the top-plate tracks run beside their own switches in the gate rows, and the shared tracks there are ordered so that vgp and vgn lie apart (15.5 to 0.42 fF between them). The summed imbalance between any two bits is now 0.43 fF at most, against 5.48 fF, and res_hi reads 0.0508% fs at tt (signoff sim while drawing). The cell grew from 15,112 to 15,886 um².
+
+A first attempt joined each column's metal 4 bottom-plate contacts into a wall between the tracks. It removed the track coupling but also cut each unit's own-side fringe against its cross-side one, because the wall is the neighbouring column's bottom plate of the other side, and C_g at setting 15 fell by 3.6 fF, more than the 2.9 fF the coupling had cost. The wall was taken out.
