@@ -18,7 +18,7 @@ import netlist  # noqa: E402
 
 INPUT_FS = 0.25
 SETTING = 0
-MAX_STEP = 4e-9                 # see modulator.sp on the step and tolerance
+MAX_STEP = 2e-9                 # larger steps with the trapezoidal rule stray in x1 and x2
 
 
 def deck(folder):
@@ -34,7 +34,6 @@ xs vdd vss g0 g1 g2 g3 g4 g5 g6 c0 c1 c2 a0 a1 a2 a3 a4 aneg setting{SETTING}
 .param dc_fs={INPUT_FS} amp_fs=0 fin=1Meg
 .include {ROOT}/benches/modulator.sp
 {modulator.save_card()}
-.option reltol=2e-3
 .tran 1n {stop * 1e9:.0f}n 0 {MAX_STEP * 1e9:.0f}n
 .control
 set num_threads=1

@@ -7,8 +7,7 @@ xs vdd vss g0 g1 g2 g3 g4 g5 g6 c0 c1 c2 a0 a1 a2 a3 a4 aneg setting15
 
 .save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.sump) v(xdut.sumn) v(xdut.rstc)
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) i(vdd)
-.option reltol=2e-3
-.tran 1n 31u 0 4n
+.tran 1n 31u 0 2n
 .control
 set num_threads=1
 run

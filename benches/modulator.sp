@@ -5,15 +5,13 @@
 .include ../spice/nepsdm.sp
 .include settings.sp
 
-* Trapezoidal steps with KLU. Over the first 60 cycles this took 0.44 times
-* the time of Gear with 10 ns steps, with no bubble code and the same mean code.
-* Gear moves the resonator's ring ten times as far at equal steps. The
-* including decks step at most 4 ns with a relative tolerance of 2e-3, which
-* takes 40% fewer time points than 2 ns and 1e-3. Over 40 cycles 4 ns steps
-* left every code as it was and x1 within 2e-5 FS. The looser tolerance flips
-* the first decision, which the +0.25 FS input leaves 3 mV from its threshold,
-* so the DC run takes another path from reset; at tt its figures moved by at
-* most 0.004 V of swing and 0.001 FS of mean code.
+* Trapezoidal steps of at most 2 ns, with KLU. Over the first 60 cycles this
+* took 0.44 times the time of Gear with 10 ns steps, with no bubble code and the
+* same mean code. Gear moves the resonator's ring ten times as far at equal steps.
+* A relative tolerance of 2e-3 with 4 ns steps took 40% fewer time points
+* and kept the DC setting at tt, but at setting 15 it blew up the loop from
+* its first cycles (x2 to 1.4 V at tt, where 1e-3 and 2 ns keep it under
+* 0.2 V), so the whole-modulator decks keep ngspice's default tolerance.
 .option method=trap klu
 
 * SUPPLY AND REFERENCES

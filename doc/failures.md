@@ -95,3 +95,7 @@ To make g a ratio of drawn units alone, C_i1 (91 units a side) was drawn into th
 With the extracted g bank the ring at setting 15 rang 0.102% fs low at tt, against 0.031% fs with the bank's schematic (short ring fits while designing). A bit that is off has its top plate floating, so its track follows its bottom-plate bus, x2 in phase 1 and vcm in phase 2. Any capacitance from that track to a selected bit's track or to a virtual ground then carries charge into the first integrator as a stray g term. The drawn couplings were not balanced between the sides (top5p to top6n 5.80 fF against 0.63 fF for top5n to top6p, top0p to top1n 4.33 against 0.62 fF, and 1.5 to 1.7 fF from bits 0 to 2 to their virtual grounds). Deleting only those capacitors from the extracted netlist moved the ring to 0.050% fs low. The bank now has vss shields between the bits' top-plate bus pairs and between its columns, the top-plate tracks run beside their own switches in the gate rows, and the shared tracks there are ordered so that vgp and vgn lie apart (15.5 to 0.42 fF between them). The summed imbalance between any two bits is now 0.43 fF at most, against 5.48 fF, and res_hi reads 0.0508% fs at tt (signoff sim while drawing). The cell grew from 15,112 to 15,886 um².
 
 A first attempt joined each column's metal 4 bottom-plate contacts into a wall between the tracks. It removed the track coupling but also cut each unit's own-side fringe against its cross-side one, because the wall is the neighbouring column's bottom plate of the other side, and C_g at setting 15 fell by 3.6 fF, more than the 2.9 fF the coupling had cost. The wall was taken out.
+
+## Looser tolerance in the whole-modulator decks
+
+To cut the whole-modulator runs, their decks were given a relative tolerance of 2e-3 and steps of up to 4 ns, which took 40% fewer time points. At the DC setting and tt that moved every figure of mod by little (swings by 0.004 V, the mean code by 0.001 FS, over 300 cycles on the previous circuit), and the change went into a whole `.ci/run` on that check alone. There the DC setting overloaded for 125 cycles at ss_cold (x1 to 1.03 V), and setting 15 with its tone overloaded from its first cycles at tt (x2 to 1.6 V, hi_setting_tone 0.062 FS). Sixteen cycles of setting 15 at tt kept x2 under 0.2 V with the default tolerance and 2 ns steps on the same circuit, and grew to 0.5 V with the looser settings on the previous circuit as well, so the settings and not the circuit broke the loop. The whole-modulator decks went back to the default tolerance and 2 ns steps. A numerical setting of a loop bench is now checked at every setting the benches use, not at one.
