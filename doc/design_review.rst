@@ -159,8 +159,10 @@ short operating-point and AC runs at tt on a copy of it.
      - margin; misses the 70 dB gain budget
      - Cascode gates from replicas: a diode-connected lvt pMOS hung from the
        tail for the input cascode, raised-density diodes for the output
-       cascodes. The DC gain is at least 71.7 dB at every corner; with the
-       outputs 0.25 V apart a side it is 67.0 dB at ff_hot, still short.
+       cascodes. The DC gain is at least 71.4 dB at every corner; with the
+       outputs 0.25 V apart a side it is 70.2 dB at ff_hot for the first OTA
+       and 66.4 dB for the second, which runs at 1.24 times the first's
+       bias, short of the plan's 70 dB.
      - stab a0_ota1_db, a0_ota2_db and the swing gains at every corner
    * - D6
      - Power-down leakage of L 0.15 um pMOS in static logic, 1.74 uA at
@@ -179,11 +181,11 @@ short operating-point and AC runs at tt on a copy of it.
    * - D8
      - No deck saved only what it read, and 1 ns step caps everywhere.
      - put every landing at risk on a smaller machine
-     - Every transient deck saves only the vectors its script reads, the
-       whole-modulator, wake-up and power-down decks take a 10 ns maximum
-       step, and the DAC's per-unit phase gating moved onto its four shared
-       rail switches (210 to 152 transistors). Gear stays in the
-       whole-modulator decks and the resonator keeps its 1 ns step, because
-       trapezoidal steps and a 10 ns step there moved the figures past their
-       tolerance. CI is still well over 200 core-minutes.
+     - Every transient deck saves only the vectors its script reads and
+       uses the trapezoidal rule with KLU and steps of at most 2 ns. The
+       resonator decks take their phases from sources and run at a relative
+       tolerance of 2e-3, and the DAC's per-unit phase gating moved onto its
+       four shared rail switches (210 to 152 transistors). A looser
+       tolerance broke the whole-modulator decks (doc/failures.md). CI is
+       still well over 200 CPU-minutes.
      - the CPU-time table in the README

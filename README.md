@@ -19,46 +19,46 @@ The loop and its coefficients follow the reference paper's programmable resonato
 
 ## Results
 
-The figures below come from one `.ci/run` in a clean clone with an empty HOME, on ngspice 45 through `signoff`, at commit 7a6b38f. It ran alone on this machine's 8 cores and took 50 minutes. The leaf cells are their xschem netlists with junction areas and the SPICE levels' estimated wire loads. The g bank and the OTA are their extracted layouts (Magic, capacitance only) in every models configuration; both OTAs are the one drawn cell, simulated from its extraction with each device's fingers joined. Nothing comes from the model yet. The later commits only move the layout scripts' shared procedures into one file, which leaves the extracted netlists unchanged, and edit documents.
+The figures below come from one `.ci/run` in a clean clone with an empty HOME, on ngspice 45 through `signoff`, at commit 0a22588. It ran alone on this machine's 8 cores and took 76 minutes. The leaf cells are their xschem netlists with junction areas and the SPICE levels' estimated wire loads. The g bank and the OTA are their extracted layouts (Magic, capacitance only) in every models configuration; both OTAs are the one drawn cell, simulated from its extraction with each device's fingers joined. Nothing comes from the model yet. The run before it (commit 317e66a) had the same circuit and gave the same figures for every bench but mod and mod_hi, whose decks it ran at a looser tolerance that broke them (doc/failures.md).
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
-| integrator1_swing, DC setting, +0.25 FS (V) | ≤ 0.5 | 0.184 | 0.256 | 0.241 | 0.116 | met |
-| integrator2_swing (V) | ≤ 0.5 | 0.061 | 0.082 | 0.077 | 0.046 | met |
+| integrator1_swing, DC setting, +0.25 FS (V) | ≤ 0.5 | 0.241 | 0.357 | 0.246 | 0.121 | met |
+| integrator2_swing (V) | ≤ 0.5 | 0.071 | 0.109 | 0.074 | 0.045 | met |
 | no_overload (cycles) | 0 | 0 | 0 | 0 | 0 | met |
-| dc_mean_code (FS) | ≤ 0.01 | 0.0014 | 0.00048 | 0.00048 | 0.00048 | met |
-| model_agreement (%) | ≤ 10 | 52.6 | 66.9 | 65.3 | 30.1 | pending |
-| hi_setting_tone (FS) | ≤ 0.01 | 0.0024 | | | | met |
-| supply_current (mA) | ≤ 1.6 | 1.519 | | | | met |
-| resonance_low, setting 1 (% fs) | ≤ 0.1 | 0.0225 | 0.0191 | 0.0192 | 0.0273 | met |
-| resonance_mid, setting 8 (% fs) | ≤ 0.1 | 0.0366 | 0.0515 | 0.0447 | 0.0456 | met |
-| resonance_high, setting 15 (% fs) | ≤ 0.1 | 0.101 | 0.348 | 0.303 | 0.105 | pending |
-| integrator_settling (ns) | ≤ 40 | 44.6 | 65.7 | 65.1 | 34.6 | pending |
-| pm_largest_load (deg) | ≥ 60 | 92.7 | 93.9 | 96.6 | 91.3 | met |
-| pm_smallest_load (deg) | ≥ 60 | 64.3 | 63.2 | 64.9 | 65.5 | met |
-| pm_common_mode (deg) | ≥ 60 | 79.4 | 84.0 | 80.0 | 82.0 | met |
-| wake_bias (ns) | ≤ 1000 | 110 | 122 | 122 | 103 | met |
+| dc_mean_code (FS) | ≤ 0.01 | 0.00048 | 0.0014 | 0.0014 | 0.00048 | met |
+| model_agreement (%) | ≤ 10 | 53.0 | 67.9 | 62.7 | 21.5 | pending |
+| hi_setting_tone (FS) | ≤ 0.01 | 0.00029 | | | | met |
+| supply_current (mA) | ≤ 1.6 | 1.522 | | | | met |
+| resonance_low, setting 1 (% fs) | ≤ 0.1 | 0.0163 | 0.0139 | 0.0141 | 0.0200 | met |
+| resonance_mid, setting 8 (% fs) | ≤ 0.1 | 0.0148 | 0.0276 | 0.0226 | 0.0209 | met |
+| resonance_high, setting 15 (% fs) | ≤ 0.1 | 0.0508 | 0.214 | 0.175 | 0.0569 | pending |
+| integrator_settling (ns) | ≤ 40 | 39.0 | 57.1 | 55.8 | 30.8 | pending |
+| pm_largest_load (deg) | ≥ 60 | 92.8 | 93.8 | 96.9 | 91.4 | met |
+| pm_smallest_load (deg) | ≥ 60 | 63.8 | 63.2 | 64.5 | 66.3 | met |
+| pm_common_mode (deg) | ≥ 60 | 79.1 | 83.7 | 79.6 | 81.5 | met |
+| wake_bias (ns) | ≤ 1000 | 113 | 121 | 124 | 101 | met |
 | wake_normal (cycles) | 0 | 0 | 0 | 0 | 0 | met |
 | powerdown_current at 85 C (uA), stretch | < 1 | 0.021 | 0.017 | 0.017 | 0.033 | met |
 
-hi_setting_tone and supply_current are set at the typical corner alone. Rows marked pending carry their reasons in signoff/pending, and the model, trim, logic and flow rows have no bench yet. The resonator rows come from testbenches whose phases are sources with the clock generator's shortest phases (ss_hot) behind 300 ohm; the clock generator itself is in the whole-modulator and wake-up runs.
+hi_setting_tone and supply_current are set at the typical corner alone. Rows marked pending carry their reasons in signoff/pending, and the model, trim, logic and flow rows have no bench yet. integrator_settling and resonance_high have had three recorded attempts each and are met at tt and ff_hot. At the slow corners the high resistors and capacitors alone make the OTAs' loops 27% slower than at tt, and meeting 40 ns there would need about 1.5 times the OTAs' gm within a supply row that they already take 1.39 of 1.6 mA of, so both stay unmet there with the figures above. The resonator rows come from testbenches whose phases are sources with the clock generator's shortest phases (ss_hot) behind 300 ohm; the clock generator itself is in the whole-modulator and wake-up runs.
 
-The extracted OTA costs a little everywhere against its schematic (the `.ci/run` at commit 474bb82): integrator_settling 0.7 to 2.7 ns, resonance_high 0.001 to 0.024% fs (0.096% fs at tt before, now just over the row), and pm_smallest_load 0.6 to 1.1 degrees. The first OTA's DC gain in its integrator network is 75.7, 75.8, 75.2 and 71.7 dB at tt, ss_cold, ss_hot and ff_hot, extracted as on the schematic (the OTA configuration's stab runs). With the outputs 0.25 V apart a side it is 67.0 dB at ff_hot, short of the plan's 70 dB there.
+The two OTAs' DC gains in their integrator networks are 75.1 and 75.8 dB at tt, 74.8 and 76.0 at ss_cold, 74.8 and 75.1 at ss_hot, and 73.1 and 71.4 at ff_hot (stab). With the outputs 0.25 V apart a side the gains at ff_hot are 70.2 and 66.4 dB, the second short of the plan's 70 dB because it runs at 1.24 times the first's bias. The first OTA draws 0.62 mA and the second 0.77 mA at tt.
 
 The project's own rows (signoff/review.toml), from the same run:
 
 | row | limit | figures | status |
 |---|---|---|---|
-| input_switch_tau, ss_cold (ns) | ≤ 4 | 2.43 | met |
+| input_switch_tau, ss_cold (ns) | ≤ 4 | 0.99 | met |
 | comparator_offset, sigma of 20 draws at tt (mV) | ≤ 3 | 2.10 | met |
-| resonance_mismatch, setting 15, 20 draws at tt (% fs) | ≤ 0.1 | 0.093 to 0.115 | pending |
-| code_change_start, tt and ss_cold (FS) | ≤ 0.002 | 0.00036, 0.00073 | met |
+| resonance_mismatch, setting 15, 20 draws at tt (% fs) | ≤ 0.1 | 0.037 to 0.066 | met |
+| code_change_start, tt and ss_cold (FS) | ≤ 0.002 | 0.00037, 0.00154 | met |
 | code_change_codes (cycles) | 0 | 0, 0 | met |
-| resonance_mid_short, setting 8, tt and ss_cold (% fs) | ≤ 0.1 | 0.038, 0.050 | met |
+| resonance_mid_short, setting 8, tt and ss_cold (% fs) | ≤ 0.1 | 0.017, 0.031 | met |
 
-The code-change bench ends its comparison at the first decision that differs between its two starts and counts it only if their summing nodes lie more than 0.002 FS apart. At ss_cold the third decision went two ways with the summing nodes within that, as it did in the earlier CI run, where the bench still compared every cycle and failed (doc/failures.md).
+The 20 mismatch draws of the ring at setting 15 spread by 0.006% fs at one sigma about 0.051% fs. The code-change bench ends its comparison at the first decision that differs between its two starts and counts it only if their summing nodes lie more than 0.002 FS apart (doc/failures.md).
 
-The OTA's own configuration (signoff/ota.toml) passes DRC and LVS and catches its layout fault. Its phase margin in the first integrator's networks, with Magic's extraction of the OTA and the schematic bias, is 65.96 degrees at tt, 67.05 at ss_cold, 67.85 at ss_hot and 65.37 at ff_hot, against 66.6 to 69.9 on the schematic; the extraction with joined fingers gives 66.07 at tt. The row itself stays open, because signoff measures it only once the bias cell is drawn too (signoff/pending). The g bank's configuration (signoff/bank_g.toml) passes DRC and LVS and catches its layout fault, and its settling item with the other cells as schematics reads 44.4 ns at tt, 64.6 at ss_cold, 62.4 at ss_hot and 34.0 at ff_hot. Crossed corners are in doc/crossed_corners.md.
+The OTA's own configuration (signoff/ota.toml) passes DRC and LVS and catches its layout fault. Its phase margin in the first integrator's networks, with the extracted OTA and the schematic bias, is 66.32 degrees at tt, 66.93 at ss_cold, 68.09 at ss_hot and 66.31 at ff_hot. The row itself stays open, because signoff measures it only once the bias cell is drawn too (signoff/pending). The g bank's configuration (signoff/bank_g.toml) passes DRC and LVS and catches its layout fault, and its settling item with the other cells as schematics reads 43.3 ns at tt, 65.0 at ss_cold, 61.3 at ss_hot and 31.2 at ff_hot. Crossed corners are in doc/crossed_corners.md.
 
 ## Layout
 
@@ -72,28 +72,37 @@ The first OTA (layout/ota.tcl) is drawn in eight rows, mirrored about its centre
 
 ## Simulation cost
 
-Analysis time of one run of each bench in the CI run above (review, bank_g and ota benches from the run at commit 474bb82, as wall time), with eight runs sharing the machine's 8 cores, so on the high side of an idle core:
+Wall time of one run of each bench in the `.ci/run` above (ngspice's analysis time where the deck prints it, else the run's wall time), with eight runs sharing the machine's 8 cores. A run that shares fewer cores takes less; no bench was timed alone on an idle machine.
 
-| bench | runs in CI | time of one run |
-|---|---|---|
-| mod | 4 corners | 29 to 35 min |
-| mod_hi | tt | 33 min |
-| res_lo, res_mid, res_hi | 4 corners each | 8.7 to 10.5 min |
-| wake | 4 corners | 2.7 to 3.1 min |
-| settle | 4 corners | about 3 min |
-| pd | 4 corners | 22 to 24 s |
-| stab | 4 corners | 10 s |
-| res_mm (review) | 20 draws at tt | under 1 min a draw |
-| code_change (review) | tt, ss_cold | about 2 min |
-| res_short8 (review) | tt, ss_cold, and twice more for the fault | under 1 min |
-| cmp_offset (review) | 20 draws at tt | 3 s a draw |
-| switch (review) | ss_cold | 14 s |
-| int1_settle (bank_g) | 4 corners | about 3 min |
-| ota_stab (ota) | 4 corners | 0.7 to 1.5 min with Magic's extraction of the OTA (runs while drawing it) |
+| bench | configuration | runs in CI | time of one run |
+|---|---|---|---|
+| mod | nepsdm | 4 | 44.1 to 51.5 min |
+| mod_hi | nepsdm | 1 | 46.9 min |
+| pd | nepsdm | 4 | 25 s |
+| res_hi | nepsdm | 4 | 11.9 to 13.1 min |
+| res_lo | nepsdm | 4 | 13.7 to 14.9 min |
+| res_mid | nepsdm | 4 | 12.9 to 13.9 min |
+| settle | nepsdm | 4 | 5.7 to 6.1 min |
+| stab | nepsdm | 4 | 10 to 26 s |
+| wake | nepsdm | 4 | 3.6 min |
+| cmp_offset | review | 20 | 4 s |
+| code_change | review | 2 | 4.4 min |
+| res_mm | review | 20 | 1.2 to 1.5 min |
+| res_short8 | review | 2 | 1.4 min |
+| switch | review | 1 | 24 s |
+| int1_settle | bank_g | 4 | 6.5 min |
+| ota_stab | ota | 4 | 1.1 to 2.7 min |
 
-The sum is about 350 core-minutes, and the configurations run one after another, each spreading its benches over every core. On 8 cores `.ci/run` took 50 minutes; on a 2-core machine it would need about three hours, over the 120 minutes that CI allows. The whole-modulator runs (1,034 MOSFETs, 300 cycles) are the largest part, so they are the next cost to cut.
+The whole `.ci/run` took 76 minutes of wall time and 513 CPU-minutes (user time of every process it started, from `/usr/bin/time`). That is over the 200 CPU-minutes that would let it land on a 2-core machine within CI's 120 minutes, so the cost is not closed. The five whole-modulator runs (300 cycles of 1,034 MOSFETs at 2 ns steps) and the twelve 200-cycle resonator runs are about three quarters of it.
 
-The cost came down from the first CI run, which did not finish within 120 minutes. The resonator testbenches take their phases from sources with the clock generator's shortest phases behind 300 ohm, which halved their time: the generator's 164 transistors and the inner edges of its delay chains were 45% of it. Every transient deck uses the trapezoidal rule with steps of at most 2 ns and KLU. Against 0.25 ns steps, that moves the ring at setting 15 by 0.0004% fs, where 5 ns steps move it by 0.004% fs and Gear at 5 ns by 0.038% fs. In the whole modulator it took 0.44 times the time of the former Gear with 10 ns steps over the first 60 cycles, with the same mean code. These comparisons come from shortened runs at tt while designing (51 resonator cycles and 61 whole-modulator cycles, schematic with the extracted g bank and the OTA's schematic, six runs at a time on the 8 cores). The wake-up run is 3.1 us long, and every transient deck saves only the vectors its script reads.
+What changed here:
+
+- The resonator decks run at a relative tolerance of 2e-3 with their 2 ns steps. On the 200-cycle ring at setting 15 that took 14% fewer time points and moved the ring by 0.00002% fs (0.10211 against 0.10209% fs, runs while designing on the previous circuit); 3 ns steps would have saved another 5% for a 0.0016% fs move.
+- The step deck now runs at a relative tolerance of 3e-4, which doubles its time, because at the default the 0.1% band of the step lay under the simulator's tolerance (doc/failures.md). At tt the settling times went from 40.3 and 38.3 ns to 35.8 and 39.3 ns on one circuit (signoff sim while designing), and 3e-4, 1e-4 and 1e-5 agree within 0.02 ns.
+- The whole-modulator decks were run at 2e-3 with 4 ns steps, which took 40% fewer time points and kept the DC setting at tt (swings moved by 0.004 V, the mean code by 0.001 FS), but broke setting 15 and the DC setting at ss_cold in CI, so they are back at the default tolerance and 2 ns steps (doc/failures.md).
+- Slower phase edges (0.5 ns against 0.2 ns) in the resonator decks took 12% more time points, not fewer.
+
+Earlier, the resonator testbenches took their phases from sources with the clock generator's shortest phases (ss_hot) behind 300 ohm, which halved their time, because the generator's 164 transistors and the inner edges of its delay chains were 45% of it. Every transient deck uses the trapezoidal rule and KLU; against 0.25 ns steps, 2 ns steps move the ring at setting 15 by 0.0004% fs, where 5 ns steps move it by 0.004% fs and Gear at 5 ns by 0.038% fs. Every transient deck saves only the vectors its script reads, and the configurations run one after another, each spreading its benches over every core.
 
 ## Set-up
 
