@@ -8,10 +8,8 @@
 * Trapezoidal steps of at most 2 ns, with KLU. Over the first 60 cycles this
 * took 0.44 times the time of Gear with 10 ns steps, with no bubble code and the
 * same mean code. Gear moves the resonator's ring ten times as far at equal steps.
-* A relative tolerance of 2e-3 with 4 ns steps took 40% fewer time points
-* and kept the DC setting at tt, but at setting 15 it blew up the loop from
-* its first cycles (x2 to 1.4 V at tt, where 1e-3 and 2 ns keep it under
-* 0.2 V), so the whole-modulator decks keep ngspice's default tolerance.
+* Keep ngspice's default tolerance here: 2e-3, which the resonator decks use,
+* overloaded setting 15 and the DC setting at ss_cold (doc/failures.md).
 .option method=trap klu
 
 * SUPPLY AND REFERENCES

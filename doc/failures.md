@@ -88,7 +88,7 @@ The step testbench ran at ngspice's default relative tolerance of 1e-3, which le
 
 ## C_i1 drawn in the g bank's array, not kept
 
-To make g a ratio of drawn units alone, C_i1 (91 units a side) was drawn into the g bank's common-centroid array, in two mirrored runs of seven columns, and the cell passed DRC and LVS with its layout fault still caught. Its extracted plate fringe per unit came within 0.01 fF of the bits' (own minus cross-side coupling), so the 54 fF estimate beside the schematic C_i1 was already right and the ring did not move by it. The outputs, on the other hand, took about 40 fF to vss, 58 fF between them and 30 fF to the bank's bottom plates a side, which the schematic MIM never had, and the first integrator's step settled 2.0 ns slower at tt, 3.5 ns at ss_cold and 4.7 ns at ss_hot (int1_settle, extracted bank and OTA). The array grew from 15,112 to 27,671 um². The drawing was not merged; C_i1 stays a schematic array with its fringe estimate.
+To make g a ratio of drawn units alone, C_i1 (91 units a side) was drawn into the g bank's common-centroid array, in two mirrored runs of seven columns, and the cell passed DRC and LVS with its layout fault still caught. Its extracted plate fringe per unit came within 0.01 fF of the bits' (own minus cross-side coupling), so the 54 fF estimate beside the schematic C_i1 was already right and the ring did not move by it. The outputs, on the other hand, took about 40 fF to vss, 58 fF between them and 30 fF to the bank's bottom plates a side, which the schematic MIM never had, and the first integrator's step settled 2.0 ns slower at tt, 3.5 ns at ss_cold and 4.7 ns at ss_hot (int1_settle runs while drawing, extracted bank and OTA, schematic elsewhere). The array grew from 15,112 to 27,671 um². The drawing was not merged; C_i1 stays a schematic array with its fringe estimate.
 
 ## Off bits' tracks in the g bank coupled into the selected bits
 
@@ -98,4 +98,4 @@ A first attempt joined each column's metal 4 bottom-plate contacts into a wall b
 
 ## Looser tolerance in the whole-modulator decks
 
-To cut the whole-modulator runs, their decks were given a relative tolerance of 2e-3 and steps of up to 4 ns, which took 40% fewer time points. At the DC setting and tt that moved every figure of mod by little (swings by 0.004 V, the mean code by 0.001 FS, over 300 cycles on the previous circuit), and the change went into a whole `.ci/run` on that check alone. There the DC setting overloaded for 125 cycles at ss_cold (x1 to 1.03 V), and setting 15 with its tone overloaded from its first cycles at tt (x2 to 1.6 V, hi_setting_tone 0.062 FS). Sixteen cycles of setting 15 at tt kept x2 under 0.2 V with the default tolerance and 2 ns steps on the same circuit, and grew to 0.5 V with the looser settings on the previous circuit as well, so the settings and not the circuit broke the loop. The whole-modulator decks went back to the default tolerance and 2 ns steps. A numerical setting of a loop bench is now checked at every setting the benches use, not at one.
+To cut the whole-modulator runs, their decks were given a relative tolerance of 2e-3 and steps of up to 4 ns, which took 40% fewer time points. At the DC setting and tt that moved every figure of mod by little (swings by 0.004 V, the mean code by 0.001 FS, over 300 cycles on the previous circuit), and the change went into a whole `.ci/run` on that check alone (commit 317e66a). There the DC setting overloaded for 125 cycles at ss_cold (x1 to 1.03 V), and setting 15 with its tone overloaded from its first cycles at tt (x2 to 1.6 V, hi_setting_tone 0.062 FS). Sixteen cycles of setting 15 at tt kept x2 under 0.2 V with the default tolerance and 2 ns steps on the same circuit, and grew to 0.5 V with the looser settings on the previous circuit as well, so the settings and not the circuit broke the loop. The whole-modulator decks went back to the default tolerance and 2 ns steps. A numerical setting of a loop bench is now checked at every setting the benches use, not at one.
