@@ -33,16 +33,8 @@ def releases(time, rstc, supply):
 
 def start(columns, release, supply):
     """x1 and x2 (FS), the summing node (V) and the code levels over the first cycles from one release."""
-    time = columns["time"]
-    instants = {name: measure.cycle_instants(release, COMPARED, at)
-                for name, at in (("x1", modulator.X1_AT), ("x2", modulator.X2_AT), ("sum", modulator.Y_AT))}
-    x1 = measure.sample(time, columns["x1"], instants["x1"]) / measure.FULL_SCALE
-    x2 = measure.sample(time, columns["x2"], instants["x2"]) / measure.FULL_SCALE
-    summing = measure.sample(time, columns["sum"], instants["sum"])
-    bits = np.column_stack([measure.logic_levels(measure.sample(time, columns[f"q{k}"],
-                                                                measure.cycle_instants(release, COMPARED, modulator.V_AT)), supply)
-                            for k in range(7)])
-    return x1, x2, summing, measure.thermometer_to_level(bits)
+    found = modulator.states(columns, release, COMPARED, supply)
+    return found["x1"], found["x2"], found["sum"], found["v"]
 
 
 def compare(first, second, limit=LIMIT):

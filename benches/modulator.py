@@ -26,6 +26,24 @@ def save_line():
             "v(xdut.rstc) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)")
 
 
+def states(columns, start, count, supply):
+    """x1 and x2 (FS), the summing node (V) and the code level of each cycle from the rising clk edge at start.
+
+    x1[n] is read after cycle n's decision (end of its phase 2), x2[n] and the
+    summing node before it (end of its phase 1).
+    """
+    time = columns["time"]
+    bits = np.column_stack([measure.logic_levels(measure.sample(time, columns[f"q{k}"], measure.cycle_instants(start, count, V_AT)), supply)
+                            for k in range(7)])
+    return {
+        "x1": measure.sample(time, columns["x1"], measure.cycle_instants(start, count, X1_AT)) / measure.FULL_SCALE,
+        "x2": measure.sample(time, columns["x2"], measure.cycle_instants(start, count, X2_AT)) / measure.FULL_SCALE,
+        "sum": measure.sample(time, columns["sum"], measure.cycle_instants(start, count, Y_AT)),
+        "v": measure.thermometer_to_level(bits),
+        "bits": bits,
+    }
+
+
 def cycles(path, supply, first_input, count=CYCLES):
     """x1[n+1], x2[n], y[n] (FS units) and v[n] for n = 0..count-1 from the release of the core reset.
 
@@ -40,20 +58,19 @@ def cycles(path, supply, first_input, count=CYCLES):
         raise measure.MeasureError(f"the core reset is not released at {RELEASE * 1e9:.0f} ns "
                                    f"({before[0]:.2f} V before, {after[0]:.2f} V after)")
     start = RELEASE
-    bits = np.column_stack([measure.logic_levels(measure.sample(time, columns[f"q{k}"], measure.cycle_instants(start, count, V_AT)), supply)
-                            for k in range(7)])
+    found = states(columns, start, count, supply)
     window = (time >= start) & (time <= start + count * measure.PERIOD)
-    summing = measure.sample(time, columns["sum"], measure.cycle_instants(start, count, Y_AT))
+    summing = found["sum"]
     if abs(first_input) < 0.05 or abs(summing[0]) < 1e-4:
         raise measure.MeasureError("cycle 0 gives no scale for the summing node")
     scale = summing[0] / first_input
     return {
-        "x1": measure.sample(time, columns["x1"], measure.cycle_instants(start, count, X1_AT)) / measure.FULL_SCALE,
-        "x2": measure.sample(time, columns["x2"], measure.cycle_instants(start, count, X2_AT)) / measure.FULL_SCALE,
+        "x1": found["x1"],
+        "x2": found["x2"],
         "y": summing / scale,
         "sum_gain": scale / measure.FULL_SCALE,
-        "v": measure.thermometer_to_level(bits),
-        "bits": bits,
+        "v": found["v"],
+        "bits": found["bits"],
         "x1_wave": columns["x1"][window],
         "x2_wave": columns["x2"][window],
     }

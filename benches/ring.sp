@@ -14,12 +14,15 @@
 .include settings.sp
 .option klu reltol=2e-3
 
-* Every including deck steps at most 2 ns with the trapezoidal rule. Against
-* 0.25 ns steps, the 40-cycle ring frequency at setting 15 moves by 0.0004% fs
-* with steps up to 2 ns, 0.004% fs at 5 ns and 0.011% fs at 10 ns. Gear at 5 ns
-* moves it by 0.038% fs. A relative tolerance of 2e-3 in place of 1e-3 moves
-* the 200-cycle ring at setting 15 by 0.00002% fs and takes 14% fewer time
-* points; 3 ns steps would save another 5% for a 0.0016% fs move.
+* The 200-cycle decks (res_lo, res_mid, res_hi) step at most 5 ns with the
+* trapezoidal rule, the short-fit decks at most 2 ns. Against 0.25 ns steps, the
+* 40-cycle ring frequency at setting 15 moves by 0.0004% fs with steps up to
+* 2 ns, 0.004% fs at 5 ns and 0.011% fs at 10 ns. Gear at 5 ns moves it by
+* 0.038% fs. The 200-cycle ring at setting 15 and tt moved from 0.0508 to
+* 0.0478% fs low from 2 to 5 ns steps, with 15% fewer time points. A relative
+* tolerance of 2e-3 in place of 1e-3 moves that ring by 0.00002% fs and takes
+* 14% fewer time points. Device bypass moved it by 0.126% fs and is not used
+* (doc/failures.md).
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}

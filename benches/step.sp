@@ -60,8 +60,10 @@ xsum vdd 0 x1p x1n x2p x2n vcm vcm vcm sump sumn ph1d ph1db ph2d ph2db rstc rstc
 * tolerance lets each 0.9 V node stray by. At 1e-3 a change of a driver's size
 * moved the first step's settling time by 4.5 ns; at 3e-4, 1e-4 and 1e-5 both
 * steps agree within 0.02 ns, and 3e-4 takes half the time of 1e-4.
+* Steps of up to 1 ns in place of 0.2 ns move both settling times at tt by
+* under 0.1 ns and the steps by 6 uV, with 59% fewer time points.
 .option reltol=3e-4
-.tran 0.05n 1.41u 850n 0.2n
+.tran 0.05n 1.41u 850n 1n
 .control
 set num_threads=1
 run

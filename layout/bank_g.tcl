@@ -169,6 +169,8 @@ proc plate_slice {} {
     return [list $devices {ph1d ph1db ph2d ph2db} {botp botn xp vcm xn} {} {}]
 }
 
+# Top-plate switch width of bit k, the rule of the schematic script
+# (xschem/draw/bank_g.py); LVS compares every width, so the two cannot part unseen.
 proc widths {k} {expr {max(0.42, round(0.03 * 2 ** $k * 100) / 100.0)}}
 
 # Devices of a row hang from ytop. Channel A above them carries the gate nets,

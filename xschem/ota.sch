@@ -20,6 +20,7 @@ C {ipin.sym} -400 540 0 0 {name=p12 lab=ph2}
 C {iopin.sym} -400 580 0 0 {name=p13 lab=cmsense}
 C {ipin.sym} -400 620 0 0 {name=p14 lab=cmsink}
 T {cmsense and cmsink are joined outside the cell, so that a testbench can break the common-mode loop there} -400 660 0 0 0.2 0.2 {}
+T {currents noted for ib 10 uA; the first OTA runs at 8.4 uA, the second at 10.4 uA} -400 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MBD W=7.5 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 170 2 0 {name=l1 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 180 200 0 0 {name=l2 sig_type=std_logic lab=ib}

@@ -9,6 +9,10 @@ for net, kind in [("vdd", "iopin"), ("vss", "iopin"), ("inp", "ipin"), ("inn", "
 s.text(-400, 660, "cmsense and cmsink are joined outside the cell, so that a testbench can break the common-mode loop there")
 
 # BIAS
+# The currents in the comments are for ib = 10 uA. The bias cell gives the
+# first OTA 8.4 uA and the second 10.4 uA, so their currents are 0.84 and 1.04
+# times these.
+s.text(-400, 740, "currents noted for ib 10 uA; the first OTA runs at 8.4 uA, the second at 10.4 uA")
 s.nfet("MBD", d="ib", g="ib", s="vss", W=7.5, L=2, comment="ib diode, sink density, 10 uA")
 s.nfet("MBP", d="vbp", g="ib", s="vss", W=60, L=2, nf=8, comment="8x ib into vbp diode, so vbp slews its 18 pF of gates in 0.3 us at wake-up")
 s.pfet("MBPD", d="vbp", g="vbp", s="vdd", W=128, L=2, nf=4, comment="pmos unit, 80 uA, L 2 like its mirrors")

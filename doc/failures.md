@@ -99,3 +99,11 @@ A first attempt joined each column's metal 4 bottom-plate contacts into a wall b
 ## Looser tolerance in the whole-modulator decks
 
 To cut the whole-modulator runs, their decks were given a relative tolerance of 2e-3 and steps of up to 4 ns, which took 40% fewer time points. At the DC setting and tt that moved every figure of mod by little (swings by 0.004 V, the mean code by 0.001 FS, over 300 cycles on the previous circuit), and the change went into a whole `.ci/run` on that check alone (commit 317e66a). There the DC setting overloaded for 125 cycles at ss_cold (x1 to 1.03 V), and setting 15 with its tone overloaded from its first cycles at tt (x2 to 1.6 V, hi_setting_tone 0.062 FS). Sixteen cycles of setting 15 at tt kept x2 under 0.2 V with the default tolerance and 2 ns steps on the same circuit, and grew to 0.5 V with the looser settings on the previous circuit as well, so the settings and not the circuit broke the loop. The whole-modulator decks went back to the default tolerance and 2 ns steps. A numerical setting of a loop bench is now checked at every setting the benches use, not at one.
+
+## Device bypass moved the ring
+
+To cut the time spent evaluating transistors, ngspice's device bypass (`.option bypass=1`, which reuses a device's last evaluation while its terminal voltages move by less than the tolerance) was tried on the whole-modulator and resonator decks. Over 40 cycles of the DC setting at tt it took 15% less time at the same number of Newton iterations, but the 200-cycle ring at setting 15 at tt went from 0.0508% fs low to 0.147% fs high, with its amplitude from 0.109 to 0.175 V (the resonator deck of the CI run at 0a22588, rerun with the sign-off's ngspice settings while trimming the benches). The cause was not traced further. Bypass is not used in any deck.
+
+## Decks rerun by hand without the sign-off's ngspice settings
+
+While trimming the benches, decks copied from a sign-off run folder and run with `ngspice -b` by hand gave other figures than the same decks under `signoff`: the step deck at tt read 37.4 and 39.2 ns against 39.0 and 38.4 ns, and the resonator decks differed likewise. `signoff` runs ngspice with a .spiceinit of its own (`SPICE_USERINIT_DIR` pointing at the run's spice folder, which sets `ngbehavior=hsa` among others), and the hand runs had none. Comparisons made that way against CI figures were dropped; every before and after figure in the README comes from `signoff sim` or from hand runs with `SPICE_USERINIT_DIR` set to that folder.
