@@ -106,4 +106,4 @@ To cut the time spent evaluating transistors, ngspice's device bypass (`.option 
 
 ## Decks rerun by hand without the sign-off's ngspice settings
 
-While trimming the benches, decks copied from a sign-off run folder and run with `ngspice -b` by hand gave other figures than the same decks under `signoff`: the step deck at tt read 37.4 and 39.2 ns against 39.0 and 38.4 ns, and the resonator decks differed likewise. `signoff` runs ngspice with a .spiceinit of its own (`SPICE_USERINIT_DIR` pointing at the run's spice folder, which sets `ngbehavior=hsa` among others), and the hand runs had none. Comparisons made that way against CI figures were dropped; every before and after figure in the README comes from `signoff sim` or from hand runs with `SPICE_USERINIT_DIR` set to that folder.
+While trimming the benches, decks copied from a sign-off run folder and run with `ngspice -b` by hand gave other figures than the same decks under `signoff`: the step deck at tt read 37.4 and 39.2 ns against 39.0 and 38.4 ns, and the resonator decks differed likewise. `signoff` runs ngspice with a .spiceinit of its own (`SPICE_USERINIT_DIR` pointing at the run's spice folder, which sets `ngbehavior=hsa` among others), and the hand runs had none. Figures from such hand runs were compared only with each other, never with CI's; a hand run that is compared with a sign-off figure sets `SPICE_USERINIT_DIR` to the run's spice folder first.
