@@ -182,10 +182,15 @@ short operating-point and AC runs at tt on a copy of it.
      - No deck saved only what it read, and 1 ns step caps everywhere.
      - put every landing at risk on a smaller machine
      - Every transient deck saves only the vectors its script reads and
-       uses the trapezoidal rule with KLU and steps of at most 2 ns. The
-       resonator decks take their phases from sources and run at a relative
-       tolerance of 2e-3, and the DAC's per-unit phase gating moved onto its
-       four shared rail switches (210 to 152 transistors). A looser
-       tolerance broke the whole-modulator decks (doc/failures.md). CI is
-       still well over 200 CPU-minutes.
+       uses the trapezoidal rule with KLU. The whole-modulator and resonator
+       decks step at most 2 ns and the step deck 1 ns.
+       The resonator decks take their phases from sources and run at a
+       relative tolerance of 2e-3, and the DAC's per-unit phase gating moved
+       onto its four shared rail switches (210 to 152 transistors). A looser
+       tolerance broke the whole-modulator decks, device bypass moved the
+       ring, and 5 ns steps read the ring low at the slow corners
+       (doc/failures.md). CI still takes 452 CPU-minutes, over the 200
+       that would land it on 2 cores: the five 300-cycle whole-modulator runs
+       that the specification asks for take about 200 of them alone (README,
+       Simulation cost).
      - the CPU-time table in the README

@@ -113,6 +113,8 @@ make check
 
 `make sim` installs the Python packages the benches import, netlists every schematic, draws the g bank and the OTA, extracts the OTA (through `signoff extract`) and joins its fingers, and runs the whole modulator at the typical corner, printing its figures. `make check` is the test command: it runs the pytest tests and then `signoff run` on every configuration in signoff/, one after another. `make crossed` runs the crossed corners (doc/crossed_corners.md), outside CI. `.ci/run` installs the tools where they are missing and runs `make check` on a fresh machine, then prints signoff/pending.
 
+`signoff` runs ngspice with a .spiceinit of its own, which it writes to build/signoff/CONFIG/spice/ (`ngbehavior=hsa` among others). A deck rerun by hand from a run folder under build/signoff/CONFIG/spec/ gives the run's figures only with `SPICE_USERINIT_DIR` set to that folder; without it the step deck at tt read 1.6 ns off (doc/failures.md).
+
 The project needs `signoff`, the sign-off command that is installed on these machines, besides ngspice, xschem, Magic and the SKY130 PDK under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
 
 ## Layout of the repository

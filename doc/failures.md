@@ -107,3 +107,7 @@ To cut the time spent evaluating transistors, ngspice's device bypass (`.option 
 ## Decks rerun by hand without the sign-off's ngspice settings
 
 While trimming the benches, decks copied from a sign-off run folder and run with `ngspice -b` by hand gave other figures than the same decks under `signoff`: the step deck at tt read 37.4 and 39.2 ns against 39.0 and 38.4 ns, and the resonator decks differed likewise. `signoff` runs ngspice with a .spiceinit of its own (`SPICE_USERINIT_DIR` pointing at the run's spice folder, which sets `ngbehavior=hsa` among others), and the hand runs had none. Figures from such hand runs were compared only with each other, never with CI's; a hand run that is compared with a sign-off figure sets `SPICE_USERINIT_DIR` to the run's spice folder first.
+
+## Longer steps in the resonator decks read the slow corners low
+
+The 200-cycle resonator decks were given steps of up to 5 ns in place of 2 ns, which took 14% fewer time points. At tt that moved the rings by at most 0.004% fs (setting 15, 0.0508 to 0.0467% fs low, `signoff sim` while trimming the benches), and the change went into a whole `.ci/run` on that check (commit 947df02). There setting 15 read 0.193% fs low at ss_cold and 0.155% at ss_hot, against 0.214 and 0.175% at 2 ns. Rerun at ss_cold with the sign-off's ngspice settings, the same deck reads 0.218% fs at 1 ns and 0.214% at 2 ns: where the integrators do not settle within their phases, 5 ns steps understate the ring's error by about a tenth. The decks are back at 2 ns. A step or tolerance change of a ring or loop bench is now checked at a slow corner as well as at tt.
