@@ -18,11 +18,11 @@
 * 0.25 ns steps, the 40-cycle ring frequency at setting 15 and tt moves by
 * 0.0004% fs with steps up to 2 ns, 0.004% fs at 5 ns and 0.011% fs at 10 ns.
 * Gear at 5 ns moves it by 0.038% fs. At ss_cold the 200-cycle ring at setting
-* 15 reads 0.218% fs low at 1 ns, 0.214 at 2 ns and 0.193 at 5 ns, so 5 ns
-* steps, though 14% fewer time points, are not used (doc/failures.md). A
-* relative tolerance of 2e-3 in place of 1e-3 moves that ring at tt by
-* 0.00002% fs and takes 14% fewer time points. Device bypass moved it by
-* 0.2% fs and is not used.
+* 15 reads 0.219% fs low at 0.5 ns, 0.218 at 1 ns, 0.214 at 2 ns and 0.193 at
+* 5 ns, so 5 ns steps, though 14% fewer time points, are not used
+* (doc/failures.md). A relative tolerance of 2e-3 in place of 1e-3 moves that
+* ring at tt by 0.00002% fs and takes 14% fewer time points. Device bypass
+* moved it by 0.2% fs and is not used.
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}

@@ -189,7 +189,7 @@ short operating-point and AC runs at tt on a copy of it.
        onto its four shared rail switches (210 to 152 transistors). A looser
        tolerance broke the whole-modulator decks, device bypass moved the
        ring, and 5 ns steps read the ring low at the slow corners
-       (doc/failures.md). CI still takes 452 CPU-minutes, over the 200
+       (doc/failures.md). CI still takes 488 CPU-minutes, over the 200
        that would land it on 2 cores: the five 300-cycle whole-modulator runs
        that the specification asks for take about 200 of them alone (README,
        Simulation cost).

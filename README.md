@@ -19,7 +19,7 @@ The loop and its coefficients follow the reference paper's programmable resonato
 
 ## Results
 
-The figures below come from one `.ci/run` in a clean clone with an empty HOME, on ngspice 45 through `signoff`, at commit 0a22588. It ran alone on this machine's 8 cores and took 76 minutes. The leaf cells are their xschem netlists with junction areas and the SPICE levels' estimated wire loads. The g bank and the OTA are their extracted layouts (Magic, capacitance only) in every models configuration; both OTAs are the one drawn cell, simulated from its extraction with each device's fingers joined. Nothing comes from the model yet. The run before it (commit 317e66a) had the same circuit and gave the same figures for every bench but mod and mod_hi, whose decks it ran at a looser tolerance that broke them (doc/failures.md).
+The figures below come from one `.ci/run` in a clean clone with an empty HOME, on ngspice 45 through `signoff`, at commit 98979b4. It ran alone on this machine's 8 cores and took 69 minutes. The leaf cells are their xschem netlists with junction areas and the SPICE levels' estimated wire loads. The g bank and the OTA are their extracted layouts (Magic, capacitance only) in every models configuration; both OTAs are the one drawn cell, simulated from its extraction with each device's fingers joined. Nothing comes from the model yet. Against the run at 0a22588, of the benches only the step deck changed (steps of up to 1 ns in place of 0.2 ns), which moved the settling times by at most 0.2 ns; every other figure is the same to the digits shown.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
@@ -33,7 +33,7 @@ The figures below come from one `.ci/run` in a clean clone with an empty HOME, o
 | resonance_low, setting 1 (% fs) | ≤ 0.1 | 0.0163 | 0.0139 | 0.0141 | 0.0200 | met |
 | resonance_mid, setting 8 (% fs) | ≤ 0.1 | 0.0148 | 0.0276 | 0.0226 | 0.0209 | met |
 | resonance_high, setting 15 (% fs) | ≤ 0.1 | 0.0508 | 0.214 | 0.175 | 0.0569 | pending |
-| integrator_settling (ns) | ≤ 40 | 39.0 | 57.1 | 55.8 | 30.8 | pending |
+| integrator_settling (ns) | ≤ 40 | 38.9 | 57.2 | 55.6 | 30.7 | pending |
 | pm_largest_load (deg) | ≥ 60 | 92.8 | 93.8 | 96.9 | 91.4 | met |
 | pm_smallest_load (deg) | ≥ 60 | 63.8 | 63.2 | 64.5 | 66.3 | met |
 | pm_common_mode (deg) | ≥ 60 | 79.1 | 83.7 | 79.6 | 81.5 | met |
@@ -58,7 +58,7 @@ The project's own rows (signoff/review.toml), from the same run:
 
 The 20 mismatch draws of the ring at setting 15 spread by 0.006% fs at one sigma about 0.051% fs. The code-change bench ends its comparison at the first decision that differs between its two starts and counts it only if their summing nodes lie more than 0.002 FS apart (doc/failures.md).
 
-The OTA's own configuration (signoff/ota.toml) passes DRC and LVS and catches its layout fault. Its phase margin in the first integrator's networks, with the extracted OTA and the schematic bias, is 66.32 degrees at tt, 66.93 at ss_cold, 68.09 at ss_hot and 66.31 at ff_hot. The row itself stays open, because signoff measures it only once the bias cell is drawn too (signoff/pending). The g bank's configuration (signoff/bank_g.toml) passes DRC and LVS and catches its layout fault, and its settling item with the other cells as schematics reads 43.3 ns at tt, 65.0 at ss_cold, 61.3 at ss_hot and 31.2 at ff_hot. Crossed corners are in doc/crossed_corners.md.
+The OTA's own configuration (signoff/ota.toml) passes DRC and LVS and catches its layout fault. Its phase margin in the first integrator's networks, with the extracted OTA and the schematic bias, is 66.32 degrees at tt, 66.93 at ss_cold, 68.09 at ss_hot and 66.31 at ff_hot. The row itself stays open, because signoff measures it only once the bias cell is drawn too (signoff/pending). The g bank's configuration (signoff/bank_g.toml) passes DRC and LVS and catches its layout fault, and its settling item with the other cells as schematics reads 43.2 ns at tt, 64.9 at ss_cold, 61.3 at ss_hot and 31.1 at ff_hot. Crossed corners are in doc/crossed_corners.md.
 
 ## Layout
 
@@ -76,33 +76,45 @@ Wall time of one run of each bench in the `.ci/run` above (ngspice's analysis ti
 
 | bench | configuration | runs in CI | time of one run |
 |---|---|---|---|
-| mod | nepsdm | 4 | 44.1 to 51.5 min |
-| mod_hi | nepsdm | 1 | 46.9 min |
-| pd | nepsdm | 4 | 25 s |
-| res_hi | nepsdm | 4 | 11.9 to 13.1 min |
-| res_lo | nepsdm | 4 | 13.7 to 14.9 min |
-| res_mid | nepsdm | 4 | 12.9 to 13.9 min |
-| settle | nepsdm | 4 | 5.7 to 6.1 min |
-| stab | nepsdm | 4 | 10 to 26 s |
-| wake | nepsdm | 4 | 3.6 min |
-| cmp_offset | review | 20 | 4 s |
-| code_change | review | 2 | 4.4 min |
-| res_mm | review | 20 | 1.2 to 1.5 min |
-| res_short8 | review | 2 | 1.4 min |
-| switch | review | 1 | 24 s |
-| int1_settle | bank_g | 4 | 6.5 min |
-| ota_stab | ota | 4 | 1.1 to 2.7 min |
+| mod | nepsdm | 4 | 44.0 to 52.1 min |
+| mod_hi | nepsdm | 1 | 47.0 min |
+| pd | nepsdm | 4 | 34 to 37 s |
+| res_hi | nepsdm | 4 | 12.7 to 14.0 min |
+| res_lo | nepsdm | 4 | 12.6 to 13.8 min |
+| res_mid | nepsdm | 4 | 12.6 to 14.0 min |
+| settle | nepsdm | 4 | 3.2 to 3.6 min |
+| stab | nepsdm | 4 | 10 to 22 s |
+| wake | nepsdm | 4 | 4.2 to 4.8 min |
+| cmp_offset | review | 20 | 5 s |
+| code_change | review | 2 | 3.5 min |
+| res_mm | review | 20 | 1.4 min |
+| res_short8 | review | 2 | 1.3 min |
+| switch | review | 1 | 27 s |
+| int1_settle | bank_g | 4 | 2.7 to 3.0 min |
+| ota_stab | ota | 4 | 0.9 to 1.8 min |
 
-The whole `.ci/run` took 76 minutes of wall time and 513 CPU-minutes (user time of every process it started, from `/usr/bin/time`). That is over the 200 CPU-minutes that would let it land on a 2-core machine within CI's 120 minutes, so the cost is not closed. The five whole-modulator runs (300 cycles of 1,034 MOSFETs at 2 ns steps) and the twelve 200-cycle resonator runs are about three quarters of it.
+The whole `.ci/run` took 69 minutes of wall time and 488 CPU-minutes (user time of every process it started, from `/usr/bin/time`), against 76 and 513 at 0a22588. That is still far over the 200 CPU-minutes that would let it land on a 2-core machine within CI's 120 minutes; there it would take about four hours. The cost is not closed, and by the analysis below the benches alone cannot close it.
 
-What changed here:
+Where the time goes (hand runs of 40 cycles of the whole modulator at tt while trimming the benches, four runs sharing the cores):
 
-- The resonator decks run at a relative tolerance of 2e-3 with their 2 ns steps. On the 200-cycle ring at setting 15 that took 14% fewer time points and moved the ring by 0.00002% fs (0.10211 against 0.10209% fs, runs while designing on the previous circuit); 3 ns steps would have saved another 5% for a 0.0016% fs move.
-- The step deck now runs at a relative tolerance of 3e-4, which doubles its time, because at the default the 0.1% band of the step lay under the simulator's tolerance (doc/failures.md). At tt the settling times went from 40.3 and 38.3 ns to 35.8 and 39.3 ns on one circuit (signoff sim while designing), and 3e-4, 1e-4 and 1e-5 agree within 0.02 ns.
-- The whole-modulator decks were run at 2e-3 with 4 ns steps, which took 40% fewer time points and kept the DC setting at tt (swings moved by 0.004 V, the mean code by 0.001 FS), but broke setting 15 and the DC setting at ss_cold in CI, so they are back at the default tolerance and 2 ns steps (doc/failures.md).
-- Slower phase edges (0.5 ns against 0.2 ns) in the resonator decks took 12% more time points, not fewer.
+- One cycle takes about 174 accepted time points. About 130 of them fall in the 7 ns after each of the two clock edges, where the clock generator's gates, the comparators, the DAC and the sampling switches change one after another at steps of 0.05 to 0.13 ns; the rest are the 2 ns step cap through the quiet parts of the phases.
+- Each point takes 4.4 Newton iterations, counting the 22% of points that the truncation error rejects.
+- Each iteration evaluates 1,034 MOSFETs (comparators 245, clock generator 164, DAC 152, the two OTAs 132, summer 114, g bank 92, input branch 63, c bank 53, bias 14, ladder 5) in about 8 ms, three quarters of it in loading the devices into the matrix.
+- That is about 8 s a cycle. The specification asks for 300 cycles at four corners and again at the highest setting at tt: five runs of about 40 minutes of one core each, about 200 CPU-minutes before any other bench, and each of them over twice the 20 minutes that one bench can take if CI is to land on 2 cores. The twelve 200-cycle resonator runs add about 160 more.
+- Meeting the budget would need far fewer transistors or far fewer events a cycle, which is another circuit, or a simulator on more than one thread, which the benches do not use.
 
-Earlier, the resonator testbenches took their phases from sources with the clock generator's shortest phases (ss_hot) behind 300 ohm, which halved their time, because the generator's 164 transistors and the inner edges of its delay chains were 45% of it. Every transient deck uses the trapezoidal rule and KLU; against 0.25 ns steps, 2 ns steps move the ring at setting 15 by 0.0004% fs, where 5 ns steps move it by 0.004% fs and Gear at 5 ns by 0.038% fs. Every transient deck saves only the vectors its script reads, and the configurations run one after another, each spreading its benches over every core.
+Three rounds of cuts, with what each kept:
+
+1. First circuit: every deck saves only what its script reads (a whole-modulator run from 3.6 to 0.83 GB) and steps up to 2 ns in place of 1 ns; the resonator decks take their phases from sources with the clock generator's shortest phases (ss_hot) behind 300 ohm, which halved them, because the generator's 164 transistors and the inner edges of its delay chains were 45% of their time; the DAC's per-unit phase gating moved onto its four shared rail switches (210 to 152 transistors).
+2. Previous work: the resonator decks at a relative tolerance of 2e-3 took 14% fewer time points and moved the setting-15 ring by 0.00002% fs (kept). The whole-modulator decks at 2e-3 with 4 ns steps took 40% fewer points but broke setting 15 and the DC setting at ss_cold in CI (reverted, doc/failures.md). The step deck went to a relative tolerance of 3e-4, which doubled its time, because at the default the step's 0.1% band lay under the simulator's tolerance. Slower phase edges (0.5 against 0.2 ns) in the resonator decks took 12% more points, not fewer.
+3. This work, each checked with `signoff sim` at tt and at a slow corner unless noted:
+   - The step deck (settle and int1_settle) steps up to 1 ns in place of 0.2 ns: 59% fewer time points, and both benches take about half their time. The settling times moved at tt from 38.99 and 38.42 to 38.91 and 38.35 ns, at ss_hot from 55.76 and 53.35 to 55.62 and 53.28 ns, int1_settle at tt from 43.35 to 43.19 ns; the steps moved by 6 uV at tt and by 57 uV (0.03%) at ss_hot. Kept.
+   - The 200-cycle resonator decks at 5 ns steps took 14% fewer points and moved the rings at tt by at most 0.004% fs, but in CI (947df02) setting 15 read 0.193% fs at ss_cold against 0.214% at 2 ns, where 1 ns and 0.5 ns give 0.218 and 0.219% (hand runs with the sign-off's settings). Reverted (doc/failures.md).
+   - Device bypass took 15% less time on the whole modulator over 40 cycles (hand runs) but moved the setting-15 ring at tt by 0.2% fs (a hand run with the sign-off's settings). Not used (doc/failures.md).
+   - The whole-modulator deck at 5 ns steps took 13% fewer accepted points but only 6% fewer iterations and 2% less time over 40 cycles (hand runs at the DC setting and at setting 15). Not kept.
+   - A Newton iteration limit of 40 in place of 10 per time point gave the same run to the point: every rejected point is a truncation-error rejection.
+
+Every transient deck uses the trapezoidal rule and KLU. The configurations run one after another, each spreading its benches over every core.
 
 ## Set-up
 

@@ -110,4 +110,4 @@ While trimming the benches, decks copied from a sign-off run folder and run with
 
 ## Longer steps in the resonator decks read the slow corners low
 
-The 200-cycle resonator decks were given steps of up to 5 ns in place of 2 ns, which took 14% fewer time points. At tt that moved the rings by at most 0.004% fs (setting 15, 0.0508 to 0.0467% fs low, `signoff sim` while trimming the benches), and the change went into a whole `.ci/run` on that check (commit 947df02). There setting 15 read 0.193% fs low at ss_cold and 0.155% at ss_hot, against 0.214 and 0.175% at 2 ns. Rerun at ss_cold with the sign-off's ngspice settings, the same deck reads 0.218% fs at 1 ns and 0.214% at 2 ns: where the integrators do not settle within their phases, 5 ns steps understate the ring's error by about a tenth. The decks are back at 2 ns. A step or tolerance change of a ring or loop bench is now checked at a slow corner as well as at tt.
+The 200-cycle resonator decks were given steps of up to 5 ns in place of 2 ns, which took 14% fewer time points. At tt that moved the rings by at most 0.004% fs (setting 15, 0.0508 to 0.0467% fs low, `signoff sim` while trimming the benches), and the change went into a whole `.ci/run` on that check (commit 947df02). There setting 15 read 0.193% fs low at ss_cold and 0.155% at ss_hot, against 0.214 and 0.175% at 2 ns. Rerun at ss_cold with the sign-off's ngspice settings, the same deck reads 0.219% fs at 0.5 ns, 0.218% at 1 ns and 0.214% at 2 ns: where the integrators do not settle within their phases, 5 ns steps understate the ring's error by about a tenth. The decks are back at 2 ns. A step or tolerance change of a ring or loop bench is now checked at a slow corner as well as at tt.
