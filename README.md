@@ -95,7 +95,7 @@ Wall time of one run of each bench in the `.ci/run` above (ngspice's analysis ti
 
 The whole `.ci/run` took 69 minutes of wall time and 488 CPU-minutes (user time of every process it started, from `/usr/bin/time`), against 76 and 513 at 0a22588. That is still far over the 200 CPU-minutes that would let it land on a 2-core machine within CI's 120 minutes; there it would take about four hours. The cost is not closed, and by the analysis below the benches alone cannot close it.
 
-Where the time goes (hand runs of 40 cycles of the whole modulator at tt while trimming the benches, four runs sharing the cores):
+Where the time goes (hand runs of 40 cycles of the whole modulator at tt while trimming the benches, two to four runs sharing the cores):
 
 - One cycle takes about 174 accepted time points. About 130 of them fall in the 7 ns after each of the two clock edges, where the clock generator's gates, the comparators, the DAC and the sampling switches change one after another at steps of 0.05 to 0.13 ns; the rest are the 2 ns step cap through the quiet parts of the phases.
 - Each point takes 4.4 Newton iterations, counting the 22% of points that the truncation error rejects.
