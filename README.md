@@ -95,7 +95,7 @@ Wall time of one run of each bench in the `.ci/run` above (ngspice's analysis ti
 
 The whole `.ci/run` took 69 minutes of wall time and 488 CPU-minutes (user time of every process it started, from `/usr/bin/time`), against 76 and 513 at 0a22588. That is still far over the 200 CPU-minutes that would let it land on a 2-core machine within CI's 120 minutes; there it would take about four hours. The cost is not closed, and by the analysis below the benches alone cannot close it.
 
-Where the time goes (hand runs of 40 cycles of the whole modulator at tt while trimming the benches, two to four runs sharing the cores):
+Where the time goes (hand runs of 40 cycles of the whole modulator at tt while trimming the benches, on the circuit of 0a22588 with the extracted g bank and OTA and the other cells as schematics, two to four runs sharing the cores):
 
 - One cycle takes about 174 accepted time points. About 130 of them fall in the 7 ns after each of the two clock edges, where the clock generator's gates, the comparators, the DAC and the sampling switches change one after another at steps of 0.05 to 0.13 ns; the rest are the 2 ns step cap through the quiet parts of the phases.
 - Each point takes 4.4 Newton iterations, counting the 22% of points that the truncation error rejects.
@@ -107,7 +107,7 @@ Three rounds of cuts, with what each kept:
 
 1. First circuit: every deck saves only what its script reads (a whole-modulator run from 3.6 to 0.83 GB) and steps up to 2 ns in place of 1 ns; the resonator decks take their phases from sources with the clock generator's shortest phases (ss_hot) behind 300 ohm, which halved them, because the generator's 164 transistors and the inner edges of its delay chains were 45% of their time; the DAC's per-unit phase gating moved onto its four shared rail switches (210 to 152 transistors).
 2. Previous work: the resonator decks at a relative tolerance of 2e-3 took 14% fewer time points and moved the setting-15 ring by 0.00002% fs (kept). The whole-modulator decks at 2e-3 with 4 ns steps took 40% fewer points but broke setting 15 and the DC setting at ss_cold in CI (reverted, doc/failures.md). The step deck went to a relative tolerance of 3e-4, which doubled its time, because at the default the step's 0.1% band lay under the simulator's tolerance. Slower phase edges (0.5 against 0.2 ns) in the resonator decks took 12% more points, not fewer.
-3. This work, each checked with `signoff sim` at tt and at a slow corner unless noted:
+3. This work, each checked with `signoff sim` at tt and at a slow corner unless noted, with the extracted g bank and OTA and the other cells as schematics:
    - The step deck (settle and int1_settle) steps up to 1 ns in place of 0.2 ns: 59% fewer time points, and both benches take about half their time. The settling times moved at tt from 38.99 and 38.42 to 38.91 and 38.35 ns, at ss_hot from 55.76 and 53.35 to 55.62 and 53.28 ns, int1_settle at tt from 43.35 to 43.19 ns; the steps moved by 6 uV at tt and by 57 uV (0.03%) at ss_hot. Kept.
    - The 200-cycle resonator decks at 5 ns steps took 14% fewer points and moved the rings at tt by at most 0.004% fs, but in CI (947df02) setting 15 read 0.193% fs at ss_cold against 0.214% at 2 ns, where 1 ns and 0.5 ns give 0.218 and 0.219% (hand runs with the sign-off's settings). Reverted (doc/failures.md).
    - Device bypass took 15% less time on the whole modulator over 40 cycles (hand runs) but moved the setting-15 ring at tt by 0.2% fs (a hand run with the sign-off's settings). Not used (doc/failures.md).

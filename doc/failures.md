@@ -102,12 +102,12 @@ To cut the whole-modulator runs, their decks were given a relative tolerance of 
 
 ## Device bypass moved the ring
 
-To cut the time spent evaluating transistors, ngspice's device bypass (`.option bypass=1`, which reuses a device's last evaluation while its terminal voltages move by less than the tolerance) was tried on the whole-modulator and resonator decks. Over 40 cycles of the DC setting at tt it took 15% less time at the same number of Newton iterations, but the 200-cycle ring at setting 15 at tt went from 0.0508% fs low to 0.147% fs high, with its amplitude from 0.109 to 0.175 V (the resonator deck of the CI run at 0a22588, rerun with the sign-off's ngspice settings while trimming the benches). The cause was not traced further. Bypass is not used in any deck.
+To cut the time spent evaluating transistors, ngspice's device bypass (`.option bypass=1`, which reuses a device's last evaluation while its terminal voltages move by less than the tolerance) was tried on the whole-modulator and resonator decks. Over 40 cycles of the DC setting at tt it took 15% less time at the same number of Newton iterations, but the 200-cycle ring at setting 15 at tt went from 0.0508% fs low to 0.147% fs high, with its amplitude from 0.109 to 0.175 V (the resonator deck of the CI run at 0a22588, extracted g bank and OTA with the other cells as schematics, rerun with the sign-off's ngspice settings while trimming the benches). The cause was not traced further. Bypass is not used in any deck.
 
 ## Decks rerun by hand without the sign-off's ngspice settings
 
-While trimming the benches, decks copied from a sign-off run folder and run with `ngspice -b` by hand gave other figures than the same decks under `signoff`: the step deck at tt read 37.4 and 39.2 ns against 39.0 and 38.4 ns, and the resonator decks differed likewise. `signoff` runs ngspice with a .spiceinit of its own (`SPICE_USERINIT_DIR` pointing at the run's spice folder, which sets `ngbehavior=hsa` among others), and the hand runs had none. Figures from such hand runs were compared only with each other, never with CI's; a hand run that is compared with a sign-off figure sets `SPICE_USERINIT_DIR` to the run's spice folder first.
+While trimming the benches, decks copied from a sign-off run folder and run with `ngspice -b` by hand gave other figures than the same decks under `signoff`: the step deck of the CI run at 0a22588 (extracted g bank and OTA, schematics elsewhere) read 37.4 and 39.2 ns at tt against that run's 39.0 and 38.4 ns, and the resonator decks differed likewise. `signoff` runs ngspice with a .spiceinit of its own (`SPICE_USERINIT_DIR` pointing at the run's spice folder, which sets `ngbehavior=hsa` among others), and the hand runs had none. Figures from such hand runs were compared only with each other, never with CI's; a hand run that is compared with a sign-off figure sets `SPICE_USERINIT_DIR` to the run's spice folder first.
 
 ## Longer steps in the resonator decks read the slow corners low
 
-The 200-cycle resonator decks were given steps of up to 5 ns in place of 2 ns, which took 14% fewer time points. At tt that moved the rings by at most 0.004% fs (setting 15, 0.0508 to 0.0467% fs low, `signoff sim` while trimming the benches), and the change went into a whole `.ci/run` on that check (commit 947df02). There setting 15 read 0.193% fs low at ss_cold and 0.155% at ss_hot, against 0.214 and 0.175% at 2 ns. Rerun at ss_cold with the sign-off's ngspice settings, the same deck reads 0.219% fs at 0.5 ns, 0.218% at 1 ns and 0.214% at 2 ns: where the integrators do not settle within their phases, 5 ns steps understate the ring's error by about a tenth. The decks are back at 2 ns. A step or tolerance change of a ring or loop bench is now checked at a slow corner as well as at tt.
+The 200-cycle resonator decks were given steps of up to 5 ns in place of 2 ns, which took 14% fewer time points. At tt that moved the rings by at most 0.004% fs (setting 15, 0.0508 to 0.0467% fs low, `signoff sim` while trimming the benches, extracted g bank and OTA with the other cells as schematics), and the change went into a whole `.ci/run` on that check (commit 947df02). There setting 15 read 0.193% fs low at ss_cold and 0.155% at ss_hot, against 0.214 and 0.175% at 2 ns. Rerun at ss_cold with the sign-off's ngspice settings, the same deck reads 0.219% fs at 0.5 ns, 0.218% at 1 ns and 0.214% at 2 ns: where the integrators do not settle within their phases, 5 ns steps understate the ring's error by about a tenth. The decks are back at 2 ns. A step or tolerance change of a ring or loop bench is now checked at a slow corner as well as at tt.
