@@ -80,6 +80,8 @@ def main():
     print(f"code_errors = {codes}")
     print(f"cycles_compared = {compared}")
     print(f"swing1_fs = {np.abs(second[0]).max():.6g}")
+    bits = np.vstack([modulator.states(columns, edge, COMPARED, supply)["bits"] for edge in edges])
+    print(f"bubbles = {measure.bubble_count(bits)}")
     return 0
 
 

@@ -1,4 +1,4 @@
-"""Measurements on bench waveforms: sampling, ring frequency, settling, tone fit, swing and overload."""
+"""Measurements on bench waveforms: sampling, ring frequency, settling, tone fit, swing, overload and bubble codes."""
 from pathlib import Path
 
 import numpy as np
@@ -171,6 +171,16 @@ def thermometer_to_level(bits):
         raise MeasureError(f"expected rows of {LEVELS - 1} comparator bits")
     ones = bits.sum(axis=1)
     return (2 * ones - (LEVELS - 1)) / (LEVELS - 1)
+
+
+def bubble_count(bits):
+    """Thermometer codes with a one above a zero, from rows of 0/1 bits ordered from the lowest threshold up."""
+    bits = np.asarray(bits)
+    if bits.ndim != 2 or bits.shape[1] != LEVELS - 1 or bits.shape[0] == 0:
+        raise MeasureError(f"expected rows of {LEVELS - 1} comparator bits")
+    if not np.all((bits == 0) | (bits == 1)):
+        raise MeasureError("comparator bits must be 0 or 1")
+    return int(np.count_nonzero(np.any(bits[:, 1:] > bits[:, :-1], axis=1)))
 
 
 def logic_levels(voltages, supply):

@@ -20,6 +20,39 @@ INPUT_FS = 0.25
 SETTING = 0
 MAX_STEP = 2e-9                 # larger steps with the trapezoidal rule stray in x1 and x2
 
+# A seeded dither at about the circuit's own input-referred noise (kT/C of
+# C_in and the DAC with the OTA's share, about 170 uV rms differential) is
+# added to the input of both runs. Without it +0.25 FS at the DC setting locks
+# into a periodic pattern whose 300-cycle RMS follows any change of the
+# integration method, so the two runs could not be compared.
+DITHER_FS = 4e-4
+DITHER_SEED = 20261221
+
+
+def dither(count=modulator.CYCLES + 1):
+    """The input dither of each cycle from the release, in FS units."""
+    return DITHER_FS * np.random.default_rng(DITHER_SEED).standard_normal(count)
+
+
+def dither_subcircuit(values):
+    """Two PWL sources that step the differential input by each cycle's dither at its rising clk edge.
+
+    The steps fall on the clock source's own breakpoints, so they add no time
+    points, and the input is settled through the whole of phase 1, where C_in
+    and the summer sample it.
+    """
+    points, level = ["0 0"], 0.0
+    for n, value in enumerate(values):
+        edge = modulator.RELEASE + n * measure.PERIOD
+        points += [f"{edge * 1e9:.4f}n {level:.6g}", f"{(edge + 0.3e-9) * 1e9:.4f}n {0.2 * value:.6g}"]
+        level = 0.2 * value
+    table = " ".join(points)
+    negative = " ".join(f"{point.split()[0]} {-float(point.split()[1]):.6g}" for point in points)
+    return (f".subckt dither inps inp inns inn\n"
+            f"vp inps inp pwl({negative})\n"
+            f"vn inns inn pwl({table})\n"
+            f".ends")
+
 
 def deck(folder):
     header = os.environ["SIGNOFF_HEADER"]
@@ -31,10 +64,11 @@ def deck(folder):
 .subckt chosen vdd vss g0 g1 g2 g3 g4 g5 g6 c0 c1 c2 a0 a1 a2 a3 a4 aneg
 xs vdd vss g0 g1 g2 g3 g4 g5 g6 c0 c1 c2 a0 a1 a2 a3 a4 aneg setting{SETTING}
 .ends
+{dither_subcircuit(dither())}
 .param dc_fs={INPUT_FS} amp_fs=0 fin=1Meg
 .include {ROOT}/benches/modulator.sp
 {modulator.save_card()}
-.tran 1n {stop * 1e9:.0f}n 0 {MAX_STEP * 1e9:.0f}n
+.tran 1n {stop * 1e9:.0f}n 0 {MAX_STEP * 1e9:g}n
 .control
 set num_threads=1
 run
@@ -58,25 +92,27 @@ def simulate(folder):
     return folder / "modulator.txt"
 
 
-def model_run(codes, count):
+def model_run(codes, u):
     ratios = netlist.ratios(os.environ["SIGNOFF_NETLIST"])
-    return loop.from_netlist(ratios, codes).run(np.full(count, INPUT_FS))
+    return loop.from_netlist(ratios, codes).run(u)
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     supply = float(os.environ["SIGNOFF_VDD"])
-    data = modulator.cycles(simulate(folder), supply, INPUT_FS)
+    extra = dither()
+    data = modulator.cycles(simulate(folder), supply, INPUT_FS + extra[0])
 
     row = coefficients.table()[SETTING]
     codes = {"g": row["g_code"], "c": row["c_code"], "a2": row["a2_code"], "a2neg": row["a2neg"]}
-    x1_model, _, _, v_model = model_run(codes, modulator.CYCLES)
+    x1_model, _, _, v_model = model_run(codes, INPUT_FS + extra[:modulator.CYCLES])
     rms_transistors = np.sqrt(np.mean(data["x1"] ** 2))
     rms_model = np.sqrt(np.mean(x1_model[1:] ** 2))
 
     print(f"swing1_v = {measure.peak(data['x1_wave']):.6g}")
     print(f"swing2_v = {measure.peak(data['x2_wave']):.6g}")
     print(f"overload = {measure.overload_count(data['y'])}")
+    print(f"bubbles = {measure.bubble_count(data['bits'])}")
     print(f"mean_err_fs = {abs(data['v'].mean() - INPUT_FS):.6g}")
     print(f"rms_err_pct = {abs(rms_model / rms_transistors - 1) * 100:.6g}")
     print(f"mean_model_fs = {v_model.mean():.6g}")

@@ -2,6 +2,10 @@ nepsdm whole modulator, highest setting, 0.5 FS tone at the centre frequency
 .subckt chosen vdd vss g0 g1 g2 g3 g4 g5 g6 c0 c1 c2 a0 a1 a2 a3 a4 aneg
 xs vdd vss g0 g1 g2 g3 g4 g5 g6 c0 c1 c2 a0 a1 a2 a3 a4 aneg setting15
 .ends
+.subckt dither inps inp inns inn
+vp inps inp 0
+vn inns inn 0
+.ends
 .param dc_fs=0 amp_fs=0.5 fin=2.5Meg
 .include modulator.sp
 

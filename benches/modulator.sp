@@ -1,6 +1,7 @@
-* Whole-modulator testbench body. The including deck defines the subcircuit
-* "chosen" (the bank codes of one setting) and the parameters dc_fs, amp_fs and
-* fin (input offset and tone, in FS units and Hz).
+* Whole-modulator testbench body. The including deck defines the subcircuits
+* "chosen" (the bank codes of one setting) and "dither" (in series with each
+* input source) and the parameters dc_fs, amp_fs and fin (input offset and
+* tone, in FS units and Hz).
 
 .include ../spice/nepsdm.sp
 .include settings.sp
@@ -58,9 +59,10 @@ rk6 k6 vss 1k
 
 * INPUT
 * Differential about vcm from 100 ohm sources; the tone starts at the core's release.
-vinp inp0 0 dc 0.9 sin({0.9 + 0.2 * dc_fs} {0.2 * amp_fs} {fin} 900n)
+vinp inps 0 dc 0.9 sin({0.9 + 0.2 * dc_fs} {0.2 * amp_fs} {fin} 900n)
+vinn inns 0 dc 0.9 sin({0.9 - 0.2 * dc_fs} {-0.2 * amp_fs} {fin} 900n)
+xdither inps inp0 inns inn0 dither
 rinp inp0 inp 100
-vinn inn0 0 dc 0.9 sin({0.9 - 0.2 * dc_fs} {-0.2 * amp_fs} {fin} 900n)
 rinn inn0 inn 100
 
 * CORE AND OUTPUT LOADS

@@ -12,7 +12,7 @@
 
 .include ../spice/resonator.sp
 .include settings.sp
-.option klu reltol=2e-3
+.option klu reltol=2e-3 trtol=14 chgtol=1e-13
 
 * Every including deck steps at most 2 ns with the trapezoidal rule. Against
 * 0.25 ns steps, the 40-cycle ring frequency at setting 15 and tt moves by
@@ -22,7 +22,10 @@
 * 5 ns, so 5 ns steps, though 14% fewer time points, are not used
 * (doc/failures.md). A relative tolerance of 2e-3 in place of 1e-3 moves that
 * ring at tt by 0.00002% fs and takes 14% fewer time points. Device bypass
-* moved it by 0.2% fs and is not used.
+* moved it by 0.2% fs and is not used. trtol=14 with chgtol=1e-13 took 20%
+* fewer Newton iterations over the 200 cycles of setting 15 at tt (107,861
+* against 135,434) and moved the ring by 0.00006% fs there; at ss_cold it
+* reads 0.2147% fs against 0.214.
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}

@@ -29,6 +29,7 @@ def main():
     print(f"swing1_v = {measure.peak(data['x1_wave']):.6g}")
     print(f"swing2_v = {measure.peak(data['x2_wave']):.6g}")
     print(f"overload = {measure.overload_count(data['y'])}")
+    print(f"bubbles = {measure.bubble_count(data['bits'])}")
     return 0
 
 

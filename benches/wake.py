@@ -50,6 +50,9 @@ def main():
     v = measure.thermometer_to_level(bits)
     bad = (np.abs(x1) > 0.5) | (np.abs(x2) > 0.5) | (np.abs(y) > 1 + 1 / 7) | held
     faults = int(bad.sum())
+    since_release = int((time[-1] - release_edge) // measure.PERIOD) - 1
+    bits_all = np.column_stack([measure.logic_levels(measure.sample(time, columns[f"q{k}"], measure.cycle_instants(release_edge, since_release, V_AT)), supply)
+                                for k in range(7)])
     if abs(v.mean() - INPUT_FS) > 0.05:
         faults = count
 
@@ -57,6 +60,7 @@ def main():
     print(f"t_release_ns = {t_release * 1e9:.6g}")
     print(f"faults = {faults}")
     print(f"mean_code_fs = {v.mean():.6g}")
+    print(f"bubbles = {measure.bubble_count(bits_all)}")
     return 0
 
 

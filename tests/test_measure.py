@@ -203,6 +203,27 @@ def test_thermometer_refuses_wrong_width():
         measure.thermometer_to_level(np.ones((3, 6)))
 
 
+def test_bubbles_count_a_one_above_a_zero():
+    bits = np.array([[1, 1, 1, 0, 0, 0, 0],     # valid
+                     [0, 1, 0, 0, 0, 0, 0],     # one above a zero
+                     [1, 1, 1, 0, 0, 1, 1],     # two ones above a zero, one code
+                     [1] * 7, [0] * 7,
+                     [1, 1, 0, 1, 0, 0, 0]])
+    assert measure.bubble_count(bits) == 3
+
+
+def test_bubbles_read_the_lowest_threshold_first():
+    # A valid code read in the wrong order is a bubble, and the reverse too.
+    assert measure.bubble_count([[1, 1, 0, 0, 0, 0, 0]]) == 0
+    assert measure.bubble_count([[0, 0, 0, 0, 0, 1, 1]]) == 1
+
+
+def test_bubbles_refuse_garbled_bits():
+    for bad in (np.ones((2, 6)), np.zeros((0, 7)), [[0, 1, 2, 0, 0, 0, 0]]):
+        with pytest.raises(measure.MeasureError):
+            measure.bubble_count(bad)
+
+
 def test_logic_levels_refuse_midrail():
     assert list(measure.logic_levels([0.0, 1.8, 0.1], 1.8)) == [0, 1, 0]
     with pytest.raises(measure.MeasureError):
