@@ -9,8 +9,8 @@ nepsdm bank codes and calibration changed under the core reset
 .include ../spice/nepsdm.sp
 .include settings.sp
 
-* Trapezoidal steps of at most 2 ns with KLU, as in the whole-modulator bench
-.option method=trap klu
+* Gear steps of at most 2 ns with KLU, as in the whole-modulator bench
+.option method=gear klu
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
@@ -91,7 +91,7 @@ xl5 q5 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xl6 q6 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 .save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.sump) v(xdut.sumn) v(xdut.rstc) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)
-.tran 1n 2.6u 0 0.5n
+.tran 1n 2.6u 0 2n
 .control
 set num_threads=1
 run

@@ -18,7 +18,7 @@ import netlist  # noqa: E402
 
 INPUT_FS = 0.25
 SETTING = 0
-MAX_STEP = 2e-9                 # larger steps with the trapezoidal rule stray in x1 and x2
+MAX_STEP = 2e-9                 # Gear at 2 ns decides as 0.1 ns trapezoidal steps do
 
 # A seeded dither at about the circuit's own input-referred noise (kT/C of
 # C_in and the DAC with the OTA's share, about 170 uV rms differential) is

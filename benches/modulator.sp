@@ -6,12 +6,13 @@
 .include ../spice/nepsdm.sp
 .include settings.sp
 
-* Trapezoidal steps of at most 2 ns, with KLU. Over the first 60 cycles this
-* took 0.44 times the time of Gear with 10 ns steps, with no bubble code and the
-* same mean code. Gear moves the resonator's ring ten times as far at equal steps.
-* Keep ngspice's default tolerance here: 2e-3, which the resonator decks use,
-* overloaded setting 15 and the DC setting at ss_cold (doc/failures.md).
-.option method=trap klu
+* Gear steps of at most 2 ns, with KLU. The trapezoidal rule integrates the
+* comparators' regeneration wrongly at ss_cold: at 2 ns and at 0.5 ns steps it
+* left thermometer codes with a one above a zero, where Gear at 2 ns gave the
+* decisions of trapezoidal 0.1 ns and Gear 0.25 ns steps code for code
+* (doc/failures.md). Keep ngspice's default tolerance here: 2e-3 overloaded
+* setting 15 and the DC setting at ss_cold.
+.option method=gear klu
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
