@@ -111,3 +111,22 @@ While trimming the benches, decks copied from a sign-off run folder and run with
 ## Longer steps in the resonator decks read the slow corners low
 
 The 200-cycle resonator decks were given steps of up to 5 ns in place of 2 ns, which took 14% fewer time points. At tt that moved the rings by at most 0.004% fs (setting 15, 0.0508 to 0.0467% fs low, `signoff sim` while trimming the benches, extracted g bank and OTA with the other cells as schematics), and the change went into a whole `.ci/run` on that check (commit 947df02). There setting 15 read 0.193% fs low at ss_cold and 0.155% at ss_hot, against 0.214 and 0.175% at 2 ns. Rerun at ss_cold with the sign-off's ngspice settings, the same deck reads 0.219% fs at 0.5 ns, 0.218% at 1 ns and 0.214% at 2 ns: where the integrators do not settle within their phases, 5 ns steps understate the ring's error by about a tenth. The decks are back at 2 ns. A step or tolerance change of a ring or loop bench is now checked at a slow corner as well as at tt.
+
+## Trapezoidal steps decided wrongly at ss_cold
+
+The whole-loop decks had gone from Gear to trapezoidal steps of at most 2 ns to save time, checked at tt alone. At ss_cold they then gave thermometer codes with a one above a zero, fully resolved to the rails: 10 of 300 cycles in the mod run of the CI run at 98979b4. Counted on the same circuit (extracted g bank and OTA, the other cells as schematics, `signoff sim` at ss_cold while choosing the settings):
+
+| deck | integration | codes with a one above a zero | CPU time |
+|---|---|---|---|
+| mod, 300 cycles | trapezoidal, 1 ns | 12 | 3,123 s |
+| mod, 300 cycles | trapezoidal, 0.5 ns | 8 | 3,888 s |
+| code_change, 9 decisions | trapezoidal, 0.5 ns | 2 | 313 s |
+| code_change, 9 decisions | trapezoidal, 0.1 ns | 0 | 821 s |
+| code_change, 9 decisions | Gear, 0.25 ns | 0 | 533 s |
+| code_change, 9 decisions | Gear, 2 ns | 0 | 410 s |
+| wake, 22 decisions | trapezoidal, 0.5 ns | 1 | 348 s |
+| wake, 22 decisions | Gear, 2 ns | 0 | 454 s |
+
+The trapezoidal rule is not damped, and the latches' regeneration, which starts while seven comparators kick the floating summing node and the ladder's taps, is integrated with a ringing error that can flip a comparator whose input lies within a few tens of millivolts of its threshold. In code_change, trapezoidal 0.1 ns, Gear 0.25 ns and Gear 2 ns gave the same nine codes and summing nodes within 0.2 mV, while trapezoidal 0.5 ns gave '1111101' with the summing node at 36 mV. Every deck that runs the comparators in a loop (mod, mod_hi, code_change, wake and the calibration run) now uses Gear with steps of at most 2 ns, counts such codes and prints the count, and a row of the project's own holds it at zero wherever the deck runs. The CPU times above were taken with eight to twelve runs sharing the machine's 8 cores, so they compare only within a deck.
+
+The converged runs also show that at ss_cold a comparator's decision does not follow the ladder alone. In the first start of code_change, after a cycle with a high code, q5 decided 1 with the summing node at 27 mV against its 44 mV tap difference, and q6 decided 1 at 49 mV against 66 mV, while in the third start q5 decided 1 at 40 mV, as the ladder says. As the seven comparators latch, the summing node falls by about 15 mV and the tap difference by about 11 mV in the first nanosecond. The cause of the 17 mV shift was not traced further. The model takes its thresholds from a block run of the whole quantizer, which sees the kick but not a dependence on the previous code.
