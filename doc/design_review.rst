@@ -6,7 +6,9 @@ Each finding below is kept with its severity, the fix taken and the run that
 covers it. A second set of cases (C1 to C4) was raised later against the plan
 and the specification; nothing had been simulated for them when they were
 raised. The third set (D1 to D8) came from a review of the first circuit, with
-short operating-point and AC runs at tt on a copy of it.
+short operating-point and AC runs at tt on a copy of it. E7 came from a review
+of the corners and layout work that reran the whole-loop decks at ss_cold; its
+findings E1 to E6 are taken with the work on the slow corners.
 
 .. list-table::
    :header-rows: 1
@@ -194,3 +196,16 @@ short operating-point and AC runs at tt on a copy of it.
        that the specification asks for take about 200 of them alone (README,
        Simulation cost).
      - the CPU-time table in the README
+   * - E7
+     - The whole-loop decks at ss_cold gave thermometer codes with a one above
+       a zero (10 of 300 cycles in CI's mod run), from the trapezoidal rule's
+       integration of the latches' regeneration.
+     - every whole-loop figure at ss_cold rests on decisions the circuit did
+       not make
+     - Gear with steps of at most 2 ns in every loop deck, chosen by the
+       count: trapezoidal steps of 1 and 0.5 ns still left 12 and 8 such codes
+       in 300 cycles, and Gear at 2 ns gave the codes of 0.1 ns trapezoidal
+       steps (doc/failures.md).
+     - mod_bubbles, mod_hi_bubbles and wake_bubbles in signoff/nepsdm.toml,
+       code_change_bubbles in signoff/review.toml, and the calibration run's
+       count, each held at zero

@@ -76,4 +76,8 @@ def ratios(path):
         "c_i1": c_i1,
         "c_i2": c_i2,
         "g_farad": g_bits,
+        "c_farad": c_bits,
+        "dac_farad": dac_units,
+        "a2_farad": a2_bits,
+        "c_b": c_b,
     }
