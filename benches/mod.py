@@ -10,6 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "model")]
 
+import blocks  # noqa: E402
 import coefficients  # noqa: E402
 import loop  # noqa: E402
 import measure  # noqa: E402
@@ -27,6 +28,9 @@ MAX_STEP = 2e-9                 # Gear at 2 ns decides as 0.1 ns trapezoidal ste
 # integration method, so the two runs could not be compared.
 DITHER_FS = 4e-4
 DITHER_SEED = 20261221
+
+# The model terms that a noiseless transient of the corner's circuit carries
+AGREEMENT = ("gain", "settling", "dac", "thresholds")
 
 
 def dither(count=modulator.CYCLES + 1):
@@ -82,43 +86,64 @@ rusage all
     return path
 
 
-def simulate(folder):
+def simulate(folder, supply):
+    """The whole-modulator run and, beside it, the block runs that give the model its parameters."""
     path = deck(folder)
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-    (folder / "mod.log").write_text(done.stdout + done.stderr)
-    errors = [line for line in (done.stdout + done.stderr).split("\n") if line.lower().startswith(("error", "fatal")) or "aborted" in line]
-    if done.returncode != 0 or errors:
-        sys.exit(f"ngspice failed (exit {done.returncode}): {errors[:2]}; see {folder / 'mod.log'}")
-    return folder / "modulator.txt"
+    with open(folder / "mod.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        try:
+            (folder / "blocks").mkdir(exist_ok=True)
+            parameters = blocks.simulate(folder / "blocks", supply)
+        except blocks.BlockError as error:
+            process.kill()
+            sys.exit(f"mod.py: a block run failed: {error}")
+        finally:
+            code = process.wait()
+    text = (folder / "mod.log").read_text(errors="replace")
+    errors = [line for line in text.split("\n") if line.lower().startswith(("error", "fatal")) or "aborted" in line]
+    if code != 0 or errors:
+        sys.exit(f"ngspice failed (exit {code}): {errors[:2]}; see {folder / 'mod.log'}")
+    return folder / "modulator.txt", parameters
 
 
-def model_run(codes, u):
+def model_run(parameters, u):
+    """The model at the corner's block parameters, noiseless, as the transistors are in a transient.
+
+    Its comparators take the thresholds of the block run and no random offset,
+    because a corner run has no mismatch.
+    """
     ratios = netlist.ratios(os.environ["SIGNOFF_NETLIST"])
-    return loop.from_netlist(ratios, codes).run(u)
+    codes = loop.codes_of(coefficients.table()[SETTING])
+    model = loop.build(ratios, codes, parameters, float(os.environ["SIGNOFF_TEMP"]) + 273.15, terms=AGREEMENT)
+    return model.run(u)
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     supply = float(os.environ["SIGNOFF_VDD"])
     extra = dither()
-    data = modulator.cycles(simulate(folder), supply, INPUT_FS + extra[0])
+    path, parameters = simulate(folder, supply)
+    data = modulator.cycles(path, supply, INPUT_FS + extra[0])
 
-    row = coefficients.table()[SETTING]
-    codes = {"g": row["g_code"], "c": row["c_code"], "a2": row["a2_code"], "a2neg": row["a2neg"]}
-    x1_model, _, _, v_model = model_run(codes, INPUT_FS + extra[:modulator.CYCLES])
+    u = INPUT_FS + extra[:modulator.CYCLES]
+    x1_model, _, _, v_model = model_run(parameters, u)
     rms_transistors = np.sqrt(np.mean(data["x1"] ** 2))
     rms_model = np.sqrt(np.mean(x1_model[1:] ** 2))
+    parted = np.nonzero(~np.isclose(v_model, data["v"]))[0]
 
     print(f"swing1_v = {measure.peak(data['x1_wave']):.6g}")
     print(f"swing2_v = {measure.peak(data['x2_wave']):.6g}")
     print(f"overload = {measure.overload_count(data['y'])}")
     print(f"bubbles = {measure.bubble_count(data['bits'])}")
-    print(f"mean_err_fs = {abs(data['v'].mean() - INPUT_FS):.6g}")
+    print(f"mean_err_fs = {abs(data['v'].mean() - u.mean()):.6g}")
     print(f"rms_err_pct = {abs(rms_model / rms_transistors - 1) * 100:.6g}")
     print(f"mean_model_fs = {v_model.mean():.6g}")
     print(f"rms_x1_fs = {rms_transistors:.6g}")
+    print(f"rms_x1_model_fs = {rms_model:.6g}")
     print(f"code_matches = {int(np.count_nonzero(np.isclose(v_model, data['v'])))}")
+    print(f"first_parted_cycle = {parted[0] if parted.size else modulator.CYCLES}")
     print(f"sum_gain = {data['sum_gain']:.6g}")
+    print(f"sum_gain_block = {parameters['sum_gain']:.6g}")
     return 0
 
 

@@ -22,7 +22,6 @@ OUTPUT_FARAD = 0.14e-12         # OTA output and its routing to the banks and su
 
 WHITE_BAND = (5e6, 20e6)        # Hz, where the OTA's noise floor is read
 COMPARATOR_SIGMA = 3e-3         # V at the comparator inputs
-DITHER_FS = 1e-3                # rms of the optional input dither
 CALIBRATION_SCALE = 0.25        # DAC at 1.1/0.7 V against the single-bit DAC's C_in at 1.3/0.5 V
 
 
@@ -43,7 +42,6 @@ class Loop:
     noise1: float = 0.0         # rms added to x1 and x2 each cycle
     noise2: float = 0.0
     noise_sum: float = 0.0      # rms added to y
-    dither: float = 0.0         # rms added to u
     word: np.ndarray = None     # output word of each code; nominal (2i - 7)/7
     linear: bool = False        # quantizer replaced by v = y, for noise transfer
     seed: int = 1
@@ -61,7 +59,6 @@ class Loop:
         u = np.asarray(u, dtype=float)
         count = u.size
         random = np.random.default_rng(self.seed)
-        drive = u + self.dither * random.standard_normal(count)
         noise1 = self.noise1 * random.standard_normal(count)
         noise2 = self.noise2 * random.standard_normal(count)
         noise_sum = self.noise_sum * random.standard_normal(count)
@@ -74,7 +71,7 @@ class Loop:
         memory = self.dac_memory
         signs = [-1.0] * len(units)
         x1, x2, y, v = [0.0], [0.0], [], []
-        for n, (drive_n, noise1_n, noise2_n, noise_sum_n) in enumerate(zip(drive.tolist(), noise1.tolist(),
+        for n, (drive_n, noise1_n, noise2_n, noise_sum_n) in enumerate(zip(u.tolist(), noise1.tolist(),
                                                                             noise2.tolist(), noise_sum.tolist())):
             y_n = a1 * x1[n] + a2 * x2[n] + drive_n + noise_sum_n
             if self.linear:
@@ -215,7 +212,7 @@ def build(ratios, codes, blocks, temperature, terms=TERMS, seed=1, band=None):
     blocks is what model/blocks.simulate returns. band (low, high Hz) sets
     where the OTA's noise density is read.
     """
-    unknown = set(terms) - set(TERMS) - {"dither"}
+    unknown = set(terms) - set(TERMS)
     if unknown:
         raise ValueError(f"unknown model terms {sorted(unknown)}")
     model = from_netlist(ratios, codes)
@@ -267,7 +264,5 @@ def build(ratios, codes, blocks, temperature, terms=TERMS, seed=1, band=None):
 
     if "trim" in terms:
         model.word = trimmed_word(tuple(model.dac), ratios["c1"])
-    if "dither" in terms:
-        model.dither = DITHER_FS
     model.seed = seed
     return model
