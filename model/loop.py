@@ -4,6 +4,7 @@ import functools
 
 import numpy as np
 
+import calibration
 import coefficients
 
 LEVELS = 8
@@ -170,35 +171,10 @@ def dac_levels(units, c1):
 
 # TRIM
 
-def trim_table(levels, cycles=2 ** 16):
-    """The table the trim writes: each level measured by the single-bit loop, the sign bit averaged.
-
-    levels holds the eight DAC levels in FS of the single-bit reference. The
-    loop is the circuit's at the DC setting, with the input feed-forward on the
-    common mode and the sign comparator alone.
-    """
-    levels = np.asarray(levels, dtype=float)
-    if levels.shape != (LEVELS,) or not np.all(np.isfinite(levels)):
-        raise ValueError(f"expected {LEVELS} finite levels, got {levels!r}")
-    row = coefficients.table()[0]
-    a1, a2, c1, c = coefficients.A1, row["a2"], coefficients.C1, row["c"]
-    table = []
-    for level in levels.tolist():
-        x1 = x2 = 0.0
-        total = 0
-        for _ in range(cycles):
-            sign = 1 if a1 * x1 + a2 * x2 > 0 else -1
-            total += sign
-            x1 += c1 * (level - sign)
-            x2 += c * x1
-        table.append(total / cycles)
-    return np.array(table)
-
-
 @functools.lru_cache(maxsize=8)
 def trimmed_word(units, c1):
     """Output word of each code from the trim table, in FS; every setting shares one DAC."""
-    return trim_table(dac_levels(units, c1) * CALIBRATION_SCALE) / CALIBRATION_SCALE
+    return calibration.trim_table(dac_levels(units, c1) * CALIBRATION_SCALE) / CALIBRATION_SCALE
 
 
 # THE MODEL AT A CORNER

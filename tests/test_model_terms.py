@@ -99,17 +99,6 @@ def test_one_heavy_unit_moves_the_levels_above_it():
     assert levels[3:] - nominal[3:] == pytest.approx(np.full(5, 0.01 / 7))
 
 
-def test_trim_table_measures_the_levels():
-    levels = np.array([-0.24, -0.17, -0.1, -0.035, 0.037, 0.1, 0.17, 0.245])
-    assert loop.trim_table(levels) == pytest.approx(levels, abs=1e-4)
-
-
-@pytest.mark.parametrize("levels", [np.zeros(7), np.full(8, np.nan), np.zeros((2, 8))])
-def test_trim_table_refuses_garbled_levels(levels):
-    with pytest.raises(ValueError):
-        loop.trim_table(levels)
-
-
 # CAPACITORS AT A SETTING
 
 def test_feedback_factors_from_the_netlist():
