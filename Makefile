@@ -64,10 +64,20 @@ test: deps
 	python3 -m pytest -q tests
 
 
-# One configuration at a time: each signoff run already spreads its benches
-# over every core, and side by side they overloaded the cores past the benches'
-# time limits.
-SIGNOFF_ALL = for config in $(CONFIGS); do signoff run $$config || status=1; done
+# The short configurations run side by side first, then the models
+# configuration alone: its whole-modulator runs set CI's time, and with
+# another configuration beside them they overloaded the cores past the
+# benches' time limits. Each short run's report is printed whole once it ends.
+LONG_CONFIG := signoff/nepsdm.toml
+SHORT_CONFIGS := $(filter-out $(LONG_CONFIG),$(CONFIGS))
+SIGNOFF_ALL = for config in $(SHORT_CONFIGS); do \
+	  (signoff run $$config >build/$$(basename $$config .toml).signoff.log 2>&1; echo $$? >build/$$(basename $$config .toml).signoff.status) & \
+	done; wait; \
+	for config in $(SHORT_CONFIGS); do \
+	  name=$$(basename $$config .toml); cat build/$$name.signoff.log; \
+	  [ "$$(cat build/$$name.signoff.status)" = 0 ] || status=1; \
+	done; \
+	signoff run $(LONG_CONFIG) || status=1
 
 signoff: deps all
 	@status=0; $(SIGNOFF_ALL); exit $$status

@@ -12,7 +12,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "model")]
 
 import calibration  # noqa: E402
+import coefficients  # noqa: E402
+import loop  # noqa: E402
 import measure  # noqa: E402
+import netlist  # noqa: E402
+import sndr  # noqa: E402
 
 ORDER = [0, 7, 1, 6, 2, 5, 3, 4]       # codes by their count of ones, each followed by its mirror
 RELEASE = 6                     # first measured cycle, after the bias has started
@@ -200,15 +204,7 @@ def sndr_loss_db(normal_fs, table_fs):
     Both peaks come from the same runs, so the loss holds the table's error
     alone and not the run-to-run scatter of a noiseless loop's SNDR. The
     levels' common offset is left out, as an input offset outside the band.
-    None where the model has no SNDR measure yet.
     """
-    try:
-        import sndr
-    except ImportError:
-        return None
-    import coefficients
-    import loop
-    import netlist
 
     ratios = netlist.ratios(os.environ["SIGNOFF_NETLIST"])
     normal_fs = np.asarray(normal_fs, dtype=float)
@@ -246,10 +242,7 @@ def main():
     print(f"single_bit_spread_pct = {np.ptp(single_bit) / single_bit.mean() * 100:.6g}")
     print(f"cal_span = {reduced[-1] - reduced[0]:.6g}")
     loss = sndr_loss_db(calibration.full_scale(normal), calibration.full_scale(table))
-    if loss is None:
-        print("trim.py: no sndr_loss_db, the model has no in-band SNDR measure (model/sndr.py)", file=sys.stderr)
-    else:
-        print(f"sndr_loss_db = {loss:.6g}")
+    print(f"sndr_loss_db = {loss:.6g}")
     return 0
 
 
