@@ -6,11 +6,12 @@ nepsdm calibration mode, both end calcodes, on transistors
 .include ../spice/nepsdm.sp
 .include settings.sp
 
-* Gear with steps of at most 0.5 ns. The trapezoidal rule integrates the
-* comparators' regeneration wrongly at ss_cold: at 0.5 ns steps it still gave
-* the code 0011011 (q6 to q0) at the first decision after the wake-up release,
-* where the summing node sat at -1.5 mV, while 0.1 ns steps and Gear at 0.5 ns
-* both gave 0000111, at 2.5 and 1.5 times its CPU time over the first 12 cycles.
+* Gear with steps of at most 2 ns, as in the whole-modulator bench. The
+* trapezoidal rule integrates the comparators' regeneration wrongly at ss_cold:
+* at 0.5 ns steps it still gave the code 0011011 (q6 to q0) at the first
+* decision after the wake-up release, where the summing node sat at -1.5 mV,
+* while 0.1 ns steps and Gear at 0.5 ns both gave 0000111. Gear at 2 ns gave
+* the figures of Gear at 0.5 ns at ss_cold in 0.88 of its CPU time.
 .option method=gear klu
 
 * SUPPLY AND REFERENCES
@@ -76,7 +77,7 @@ xl5 q5 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xl6 q6 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 .save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.sump) v(xdut.sumn) v(xdut.rstc) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)
-.tran 0.5n 6.11u 0 0.5n
+.tran 1n 6.11u 0 2n
 .control
 set num_threads=1
 run
