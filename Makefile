@@ -64,20 +64,17 @@ test: deps
 	python3 -m pytest -q tests
 
 
-# The short configurations run side by side first, then the models
-# configuration alone: its whole-modulator runs set CI's time, and with
-# another configuration beside them they overloaded the cores past the
-# benches' time limits. Each short run's report is printed whole once it ends.
+# The models configuration's whole-modulator runs set CI's time, so it starts
+# first and the short configurations run one after another beside it. All of
+# them at once overloaded the cores past the benches' time limits. The long
+# run's report is printed once it ends.
 LONG_CONFIG := signoff/nepsdm.toml
 SHORT_CONFIGS := $(filter-out $(LONG_CONFIG),$(CONFIGS))
-SIGNOFF_ALL = for config in $(SHORT_CONFIGS); do \
-	  (signoff run $$config >build/$$(basename $$config .toml).signoff.log 2>&1; echo $$? >build/$$(basename $$config .toml).signoff.status) & \
-	done; wait; \
-	for config in $(SHORT_CONFIGS); do \
-	  name=$$(basename $$config .toml); cat build/$$name.signoff.log; \
-	  [ "$$(cat build/$$name.signoff.status)" = 0 ] || status=1; \
-	done; \
-	signoff run $(LONG_CONFIG) || status=1
+SIGNOFF_ALL = mkdir -p build; \
+	(signoff run $(LONG_CONFIG) >build/long.signoff.log 2>&1; echo $$? >build/long.signoff.status) & \
+	for config in $(SHORT_CONFIGS); do signoff run $$config || status=1; done; \
+	wait; cat build/long.signoff.log; \
+	[ "$$(cat build/long.signoff.status)" = 0 ] || status=1
 
 signoff: deps all
 	@status=0; $(SIGNOFF_ALL); exit $$status

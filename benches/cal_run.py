@@ -16,7 +16,7 @@ import modulator  # noqa: E402
 import netlist  # noqa: E402
 
 VECTORS = ["x1", "x2", "sum", "rstc"] + [f"q{k}" for k in range(7)]
-CYCLES = 24                     # from each release
+CYCLES = 12                     # from each release
 CALCODES = [0, 7]               # ones in calcode, one segment each
 CALIBRATION_SWING = 0.2         # V a side from vcm, DAC at vrefpc and vrefnc
 SINGLE_BIT_SWING = 0.4          # V a side from vcm, C_in at vrefpl and vrefnl

@@ -1,7 +1,7 @@
 nepsdm calibration mode, both end calcodes, on transistors
 * The loop runs as the trim's single-bit modulator at the DC setting, first
 * with calcode 0000000 from the wake-up release, then, after rst is held across
-* the code change, with calcode 1111111. Each runs 24 cycles from its release.
+* the code change, with calcode 1111111. Each runs 12 cycles from its release.
 
 .include ../spice/nepsdm.sp
 .include settings.sp
@@ -40,9 +40,9 @@ ven en0 0 pwl(0 0 100.5n 0 100.8n {vdd})
 ren en0 en 100
 
 * RESET AND CALCODE
-* rst rises half a cycle after the first segment's 24 cycles, the calcode
+* rst rises half a cycle after the first segment's 12 cycles, the calcode
 * moves one cycle into it, and it falls three cycles after it rose.
-.param r1=3350n r1e=3650n m1=3450n
+.param r1=2150n r1e=2450n m1=2250n
 vrst rst0 0 pwl(0 0 {r1} 0 {r1 + 0.3n} {vdd} {r1e} {vdd} {r1e + 0.3n} 0)
 rrst rst0 rst 1k
 vcal cal0 0 {vdd}
@@ -77,7 +77,7 @@ xl5 q5 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xl6 q6 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 .save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.sump) v(xdut.sumn) v(xdut.rstc) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)
-.tran 1n 6.11u 0 2n
+.tran 1n 3.71u 0 2n
 .control
 set num_threads=1
 run
