@@ -35,8 +35,8 @@ The codes of the 16 settings are in doc/settings.md, written by model/coefficien
 
 ## Results
 
-The measured figures, with the run that made each, are in the results table of the README. They come from the schematic netlists, with the extracted layouts of the g bank and of the OTA (both OTAs are the one drawn cell) wherever the models configurations simulate them. Nothing comes from the model yet. Supply currents are taken from vdd alone; the references and the input come from the testbench (50 ohm references, 100 ohm input sources), and the ladder draws about 11 uA from vrefp.
+The measured figures, with the run that made each, are in the results table of the README. The transistor figures come from the schematic netlists, with the extracted layouts of the g bank and of the OTA (both OTAs are the one drawn cell) wherever the models configurations simulate them. The peak SNDR, the kT/C margin and the trim's SNDR loss come from the loop model (doc/model.md), whose parameters are simulated on the same netlists at each corner. Supply currents are taken from vdd alone; the references and the input come from the testbench (50 ohm references, 100 ohm input sources), and the ladder draws about 11 uA from vrefp.
 
 ## Calibration
 
-Calibration mode is built into the circuit (the input branch becomes a single-bit DAC on vrefpl and vrefnl driven by q[3], the multi-bit DAC takes calcode on vrefpc and vrefnc, and the feed-forward samples vcm). It has not yet been simulated on transistors, and the sequencer that runs the trim is not built yet, so no tester procedure is given here.
+Calibration mode is built into the circuit (the input branch becomes a single-bit DAC on vrefpl and vrefnl driven by q[3], the multi-bit DAC takes calcode on vrefpc and vrefnc, and the feed-forward samples vcm). The whole modulator runs it on transistors at every corner with both end calcodes, and the trim bench measures the eight DAC levels on transistors over 20 mismatch draws and writes the table with the model's calibration loop (README, Trim and calibration). With the single-bit DAC on 1.3 V and 0.5 V the first integrator swings to about 1.05 to 1.25 V differential in calibration, beyond its ±0.5 V in normal operation. The sequencer that runs the trim is not built yet, so no tester procedure is given here.
