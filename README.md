@@ -19,46 +19,108 @@ The loop and its coefficients follow the reference paper's programmable resonato
 
 ## Results
 
-The figures below come from one `.ci/run` in a clean clone with an empty HOME, on ngspice 45 through `signoff`, at commit 98979b4. It ran alone on this machine's 8 cores and took 69 minutes. The leaf cells are their xschem netlists with junction areas and the SPICE levels' estimated wire loads. The g bank and the OTA are their extracted layouts (Magic, capacitance only) in every models configuration; both OTAs are the one drawn cell, simulated from its extraction with each device's fingers joined. Nothing comes from the model yet. Against the run at 0a22588, of the benches only the step deck changed (steps of up to 1 ns in place of 0.2 ns), which moved the settling times by at most 0.2 ns; every other figure is the same to the digits shown.
+The figures below come from one `.ci/run` in a clean clone with an empty HOME, on ngspice 45 through `signoff`, at commit dc550e9, unless a row says otherwise. The leaf cells are their xschem netlists with junction areas and the SPICE levels' estimated wire loads. The g bank and the OTA are their extracted layouts (Magic, capacitance only) in every models configuration; both OTAs are the one drawn cell, simulated from its extraction with each device's fingers joined. The model's rows come from the loop model with its parameters simulated on those netlists at the same corner. The commits after dc550e9 shortened the calibration run to 12 cycles a calcode, took the model fault out of CI and changed how CI schedules the configurations; the calibration rows below come from `signoff sim` runs of the shortened deck at each corner, and no whole `.ci/run` was made after those commits.
 
-| row | limit | tt | ss_cold | ss_hot | ff_hot | status |
-|---|---|---|---|---|---|---|
-| integrator1_swing, DC setting, +0.25 FS (V) | ≤ 0.5 | 0.241 | 0.357 | 0.246 | 0.121 | met |
-| integrator2_swing (V) | ≤ 0.5 | 0.071 | 0.109 | 0.074 | 0.045 | met |
-| no_overload (cycles) | 0 | 0 | 0 | 0 | 0 | met |
-| dc_mean_code (FS) | ≤ 0.01 | 0.00048 | 0.0014 | 0.0014 | 0.00048 | met |
-| model_agreement (%) | ≤ 10 | 53.0 | 67.9 | 62.7 | 21.5 | pending |
-| hi_setting_tone (FS) | ≤ 0.01 | 0.00029 | | | | met |
-| supply_current (mA) | ≤ 1.6 | 1.522 | | | | met |
-| resonance_low, setting 1 (% fs) | ≤ 0.1 | 0.0163 | 0.0139 | 0.0141 | 0.0200 | met |
-| resonance_mid, setting 8 (% fs) | ≤ 0.1 | 0.0148 | 0.0276 | 0.0226 | 0.0209 | met |
-| resonance_high, setting 15 (% fs) | ≤ 0.1 | 0.0508 | 0.214 | 0.175 | 0.0569 | pending |
-| integrator_settling (ns) | ≤ 40 | 38.9 | 57.2 | 55.6 | 30.7 | pending |
-| pm_largest_load (deg) | ≥ 60 | 92.8 | 93.8 | 96.9 | 91.4 | met |
-| pm_smallest_load (deg) | ≥ 60 | 63.8 | 63.2 | 64.5 | 66.3 | met |
-| pm_common_mode (deg) | ≥ 60 | 79.1 | 83.7 | 79.6 | 81.5 | met |
-| wake_bias (ns) | ≤ 1000 | 113 | 121 | 124 | 101 | met |
-| wake_normal (cycles) | 0 | 0 | 0 | 0 | 0 | met |
-| powerdown_current at 85 C (uA), stretch | < 1 | 0.021 | 0.017 | 0.017 | 0.033 | met |
+| row | limit | tt | ss_cold | ss_hot | ff_hot | from | status |
+|---|---|---|---|---|---|---|---|
+| integrator1_swing, DC setting, +0.25 FS (V) | ≤ 0.5 | 0.191 | 0.241 | 0.243 | 0.123 | transistors | met |
+| integrator2_swing (V) | ≤ 0.5 | 0.061 | 0.072 | 0.071 | 0.050 | transistors | met |
+| no_overload (cycles) | 0 | 0 | 0 | 0 | 0 | transistors | met |
+| dc_mean_code (FS) | ≤ 0.01 | 0.00046 | 0.00049 | 0.00046 | 0.00046 | transistors | met |
+| model_agreement (%) | ≤ 10 | 38.4 | 23.6 | 32.9 | 24.1 | model and transistors | pending |
+| hi_setting_tone (FS) | ≤ 0.01 | 0.0011 | | | | transistors | met |
+| supply_current (mA) | ≤ 1.6 | 1.522 | | | | transistors | met |
+| resonance_low, setting 1 (% fs) | ≤ 0.1 | 0.0163 | 0.0139 | 0.0142 | 0.0201 | transistors | met |
+| resonance_mid, setting 8 (% fs) | ≤ 0.1 | 0.0148 | 0.0276 | 0.0227 | 0.0210 | transistors | met |
+| resonance_high, setting 15 (% fs) | ≤ 0.1 | 0.0507 | 0.215 | 0.175 | 0.0568 | transistors | pending |
+| integrator_settling (ns) | ≤ 40 | 38.9 | 57.2 | 55.6 | 30.7 | transistors | pending |
+| pm_largest_load (deg) | ≥ 60 | 92.8 | 93.8 | 96.9 | 91.4 | transistors | met |
+| pm_smallest_load (deg) | ≥ 60 | 63.8 | 63.2 | 64.5 | 66.3 | transistors | met |
+| pm_common_mode (deg) | ≥ 60 | 79.1 | 83.7 | 79.6 | 81.5 | transistors | met |
+| wake_bias (ns) | ≤ 1000 | 109 | 120 | 123 | 99 | transistors | met |
+| wake_normal (cycles) | 0 | 0 | 0 | 0 | 0 | transistors | met |
+| powerdown_current at 85 C (uA), stretch | < 1 | 0.0097 | 0.0086 | 0.0086 | 0.026 | transistors | met |
+| sndr_worst, after trim (dB) | ≥ 60 | 66.1 (setting 15) | 63.2 (15) | 63.7 (15) | 65.6 (12) | model | met |
+| sndr_dc, stretch (dB) | ≥ 76 | 79.1 | 80.1 | 78.9 | 78.1 | model | met |
+| ktc_margin, at 85 C (dB) | ≥ 10 | 10.8 | 11.9 | 11.4 | 9.45 | model | pending |
+| trim_levels, 20 draws at tt (% FS) | ≤ 0.02 | 0.0014 to 0.0071 | | | | transistors and model | met |
+| trim_sndr, 20 draws at tt (dB) | ≤ 1 | 0.030 to 2.51 | | | | model | pending |
 
-hi_setting_tone and supply_current are set at the typical corner alone. Rows marked pending carry their reasons in signoff/pending, and the model, trim, logic and flow rows have no bench yet. integrator_settling and resonance_high have had three recorded attempts each and are met at tt and ff_hot. At the slow corners the high resistors and capacitors alone make the OTAs' loops 27% slower than at tt, and meeting 40 ns there would need about 1.5 times the OTAs' gm within a supply row that they already take 1.39 of 1.6 mA of, so both stay unmet there with the figures above. The resonator rows come from testbenches whose phases are sources with the clock generator's shortest phases (ss_hot) behind 300 ohm; the clock generator itself is in the whole-modulator and wake-up runs.
+hi_setting_tone and supply_current are set at the typical corner alone. Rows marked pending carry their reasons in signoff/pending, and the logic and flow rows have no bench yet. integrator_settling and resonance_high have had three recorded attempts each and are met at tt and ff_hot; the work on the slow corners that the design review's E1 to E6 describe has not been done yet. The resonator rows come from testbenches whose phases are sources with the clock generator's shortest phases (ss_hot) behind 300 ohm; the clock generator itself is in the whole-modulator and wake-up runs. ktc_margin misses at ff_hot, where the low capacitors raise every sampled capacitor's kT/C noise, and has had no design attempt yet.
 
-The two OTAs' DC gains in their integrator networks are 75.1 and 75.8 dB at tt, 74.8 and 76.0 at ss_cold, 74.8 and 75.1 at ss_hot, and 73.1 and 71.4 at ff_hot (stab). With the outputs 0.25 V apart a side the gains at ff_hot are 70.2 and 66.4 dB, the second short of the plan's 70 dB because it runs at 1.24 times the first's bias. The first OTA draws 0.62 mA and the second 0.77 mA at tt.
+The two OTAs' DC gains in their integrator networks are 75.1 and 75.8 dB at tt, 74.8 and 76.0 at ss_cold, 74.8 and 75.1 at ss_hot, and 73.1 and 71.4 at ff_hot (stab). The first OTA draws 0.62 mA and the second 0.77 mA at tt.
 
-The project's own rows (signoff/review.toml), from the same run:
+The project's own rows, from the same run (signoff/review.toml, and the bubble and calibration rows of signoff/nepsdm.toml):
 
 | row | limit | figures | status |
 |---|---|---|---|
 | input_switch_tau, ss_cold (ns) | ≤ 4 | 0.99 | met |
 | comparator_offset, sigma of 20 draws at tt (mV) | ≤ 3 | 2.10 | met |
 | resonance_mismatch, setting 15, 20 draws at tt (% fs) | ≤ 0.1 | 0.037 to 0.066 | met |
-| code_change_start, tt and ss_cold (FS) | ≤ 0.002 | 0.00037, 0.00154 | met |
+| code_change_start, tt and ss_cold (FS) | ≤ 0.002 | 0.00037, 0.00162 | met |
 | code_change_codes (cycles) | 0 | 0, 0 | met |
+| code_change_bubbles, tt and ss_cold (codes) | 0 | 0, 0 | met |
 | resonance_mid_short, setting 8, tt and ss_cold (% fs) | ≤ 0.1 | 0.017, 0.031 | met |
+| mod_bubbles (codes) | 0 | tt 0, ss_cold 0, ss_hot 0, ff_hot 0 | met |
+| mod_hi_bubbles, tt (codes) | 0 | 0 | met |
+| wake_bubbles (codes) | 0 | 0 at every corner | met |
+| cal_bubbles (codes) | 0 | 0 at every corner (`signoff sim`, 12-cycle deck) | met |
+| cal_integrator1_swing (V) | ≤ 1.4 | 1.056, 1.049, 1.044, 1.050 at tt, ss_cold, ss_hot, ff_hot (`signoff sim`, 12-cycle deck) | met |
+| cal_integrator2_swing (V) | ≤ 0.6 | 0.462, 0.478, 0.478, 0.484 (same runs) | met |
+| cal_q3_mean (FS) | ≤ 0.2 | 0, 0, 0.167, 0 (same runs) | met |
 
-The 20 mismatch draws of the ring at setting 15 spread by 0.006% fs at one sigma about 0.051% fs. The code-change bench ends its comparison at the first decision that differs between its two starts and counts it only if their summing nodes lie more than 0.002 FS apart (doc/failures.md).
+The code-change bench ends its comparison at the first decision that differs between its two starts and counts it only if their summing nodes lie more than 0.002 FS apart (doc/failures.md).
 
-The OTA's own configuration (signoff/ota.toml) passes DRC and LVS and catches its layout fault. Its phase margin in the first integrator's networks, with the extracted OTA and the schematic bias, is 66.32 degrees at tt, 66.93 at ss_cold, 68.09 at ss_hot and 66.31 at ff_hot. The row itself stays open, because signoff measures it only once the bias cell is drawn too (signoff/pending). The g bank's configuration (signoff/bank_g.toml) passes DRC and LVS and catches its layout fault, and its settling item with the other cells as schematics reads 43.2 ns at tt, 64.9 at ss_cold, 61.3 at ss_hot and 31.1 at ff_hot. Crossed corners are in doc/crossed_corners.md.
+The OTA's own configuration (signoff/ota.toml) passes DRC and LVS and catches its layout fault. Its phase margin in the first integrator's networks, with the extracted OTA and the schematic bias, is 66.32 degrees at tt, 66.93 at ss_cold, 68.09 at ss_hot and 66.31 at ff_hot. The row itself stays open, because signoff measures it only once the bias cell is drawn too (signoff/pending). The g bank's configuration (signoff/bank_g.toml) passes DRC and LVS and catches its layout fault, and its settling item with the other cells as schematics reads 43.2 ns at tt, 64.9 at ss_cold, 61.3 at ss_hot and 31.1 at ff_hot. That bench still runs the g bank at its largest code (127 units), where the row now asks for the setting of largest first-integrator C_L/β; that change has not been made yet. Crossed corners are in doc/crossed_corners.md (not rerun).
+
+## Model
+
+The loop model (model/loop.py) runs the loop equations sample by sample, with each circuit effect as a term of its own: finite OTA gain, incomplete settling in each phase, the DAC's unit levels, the quantizer's thresholds, comparator offsets, kT/C noise of every sampled capacitor, the OTA's noise and the trim table's output words (doc/model.md). The coefficients are the netlist's capacitor ratios at each setting's codes. Every other parameter comes from block runs that the model bench (benches/model.py) makes at its corner through the corner's models and cells: each OTA's DC gain in its integrator's networks (stab), each integrator's start delay and time constant fitted to a transient step (the step deck), the thresholds from a slow ramp through the summer and the quantizer, the DAC's seven units, and the OTA's input noise from `.noise`. ngspice has no periodic noise analysis, so the OTA's noise in the model is an estimate from that `.noise` run.
+
+The model bench sweeps a coherent tone at each setting's centre frequency over 0.6 to 0.95 FS and takes each setting's peak in-band SNDR in the 78 kHz band (OSR 64), with the output words read from the trim table. The model's rows in the results table come from that bench in the CI run above. At every corner the worst setting is 12 or 15, and the DC setting reaches 78 to 80 dB.
+
+The ideal loop with the landed coefficient table gives about 65 dB at settings 12 and 15, so the 60 dB row has about 5 dB for every loss. Where it goes, with the terms switched on one at a time at 0.8 FS on each corner's block parameters (the model's in-band error averaged over four tone phases of 65,536 samples, hand runs of `mean_sndr` in benches/model.py on the block outputs of the `signoff sim` model runs made while building it):
+
+| term | tt, setting 12 | tt, setting 15 | ss_cold, setting 15 | ss_hot, setting 15 | ff_hot, setting 12 | ff_hot, setting 15 |
+|---|---|---|---|---|---|---|
+| ideal loop (dB) | 65.30 | 65.06 | 65.06 | 65.06 | 65.30 | 65.06 |
+| finite gain | −1.47 | −0.44 | −0.33 | −0.58 | −1.40 | +0.02 |
+| settling | −1.03 | −0.33 | −1.11 | −0.79 | −0.73 | +0.28 |
+| measured thresholds | +2.33 | +2.72 | +3.37 | +3.37 | +1.46 | +1.27 |
+| comparator offsets, one seeded draw | +0.31 | −0.42 | −0.41 | −0.44 | −0.08 | −0.44 |
+| kT/C at the corner's temperature | −0.73 | −0.19 | +0.15 | −0.37 | −0.69 | −0.36 |
+| OTA noise estimate | −0.83 | +0.04 | +0.08 | +0.02 | −0.91 | +0.05 |
+| DAC units and trim | −0.51 | −0.10 | +0.62 | +0.30 | −0.13 | −0.11 |
+| every term | +0.50 | +0.64 | −0.12 | +0.38 | +0.23 | +0.60 |
+
+At the corners the DAC's units match a kit unit within 0.01%, so the DAC row, and every figure under about 0.5 dB, shows the spread of the estimate itself rather than a cost. Finite gain and settling cost up to 1.5 and 1.1 dB, most at setting 12, where the NTF's zeros sit deepest in the band, and at ss_cold. The thresholds that the quantizer's ramp measures lie at 0.70 to 0.84 of their nominal places, which raises the quantizer's gain and gives back 1.3 to 3.4 dB. That gain is what the circuit shows on a slow ramp, and the whole-modulator runs decide differently again (model agreement below), so we do not count on it as margin.
+
+The model's agreement with the transistors is taken in the mod bench. It runs the same block simulations beside the whole-modulator run, at the same corner, and drives the model noiseless, with the corner's gains, settling, DAC units and thresholds, from the same reset and with the same input. That input carries a seeded dither of 4e-4 FS rms per cycle (about the circuit's own input-referred kT/C noise with the OTA's share), stepped at each rising clk edge, because without it the DC setting locks into a periodic pattern whose 300-cycle RMS follows any change of the integration method. In the CI run above the first integrator's RMS over 300 cycles differs by 24 to 38% between the two (results table), against the 53 to 68% of the ideal loop in the CI run at 98979b4.
+
+Compared cycle by cycle, the two runs agree to about 2% in x1 and x2 until the first decision that differs (cycle 8 at ff_hot, cycle 3 at ss_hot), apart from two causes found and not yet mended:
+
+- x1's first step is 7% smaller on transistors at ff_hot. The schematic C_i1 carries a 54 fF plate fringe in the first integrator's level, as the drawn g bank's units carry theirs, and the model's netlist reader counts MIM devices alone, so the model's c1 and DAC weights are 5% high. Reading the extracted g bank's plain capacitors as well put 3 to 20% more on each g bit and moved the model's resonance, which cost 6 dB at setting 15, so that reading was not kept.
+- At the first decision that differs, the comparators decide a level higher than the ramp's thresholds give (five ones at y = 0.19 against a threshold of 0.24 at ff_hot), and at ss_cold a decision depends on the previous code by up to 17 mV at the comparator inputs (doc/failures.md). From there the transistor loop runs wider excursions of x1 than the model's.
+
+## Trim and calibration
+
+The trim bench (benches/trim.py) runs one fixed-seed mismatch draw of the kit's capacitors at a time. Its deck holds the bias, the first integrator with its input branch, DAC and g bank, and the c bank as x1's load, with phases from sources behind 300 ohm. It reads each DAC level as the charge that moves into the virtual grounds in phase 2, first at the normal references with q driven by sources, then in calibration mode at the reduced references with each calcode and q[3] held at each value, which gives the single-bit step from the same phases. The model's calibration loop (model/calibration.py, a second-order single-bit loop at the DC setting, 2^16 cycles a code, the sign bit averaged) then writes the table. level_err_pct_fs is the largest error of the normal-mode levels against the table after the one gain and offset that fit all eight. sndr_loss_db reads each model run's codes twice, as the levels the DAC fed back and as the table's words, and takes the largest loss of peak SNDR over the 16 settings. Both readings come from the same runs, so the figure holds the table's error alone and not the scatter of a noiseless model's SNDR from run to run, which was 1 to 2 dB a setting. In the CI run above every draw's level error after trim is 0.0014 to 0.0071% FS, against 0.006 to 0.019% before it, and the SNDR loss misses 1 dB on several draws (signoff/pending).
+
+The calibration run (benches/cal_run.sp) runs the whole modulator in calibration mode at the DC setting, with calcode 0000000 for 24 cycles from the wake-up release and, after three cycles of rst across the change, 1111111 for 24 cycles. The mean of q[3] over each is compared with the model's single-bit loop from the same first decision. With the single-bit DAC on vrefpl and vrefnl (1.3 and 0.5 V) each decision steps x1 by 0.86 V differential, so the first integrator swings to about 1.05 to 1.25 V, beyond the ±0.5 V of normal operation. The mean of the sign bit depends only on the charge balance at the first integrator while the loop is bounded, so the row bounds it at 1.4 V. A copy with q[3] crossed at the input branch (run by hand at tt on an earlier trapezoidal version of the deck) read q[3] means of −1 and +1, x1 at 1.75 V and a q[3] error of 1.25, which fails every calibration row. The calibration rows in the table above come from `signoff sim` runs of the 12-cycle deck at each corner; the CI run above ran the earlier 24-cycle deck.
+
+## Whole-loop integration
+
+Every deck that runs the comparators in a loop (mod, mod_hi, code_change, wake and the calibration run) counts the thermometer codes with a one above a zero and prints the count, and a row of the project's own holds it at zero wherever the deck runs (mod_bubbles, mod_hi_bubbles, wake_bubbles and cal_bubbles in signoff/nepsdm.toml, code_change_bubbles in signoff/review.toml). The trapezoidal rule, which these decks used at steps of up to 2 ns, integrates the latches' regeneration wrongly at ss_cold. We chose the integration by that count, with `signoff sim` runs at ss_cold on the circuit of the CI run below (doc/failures.md has the full table):
+
+| deck at ss_cold | trapezoidal 2 ns | trapezoidal 1 ns | trapezoidal 0.5 ns | Gear 2 ns |
+|---|---|---|---|---|
+| mod, 300 cycles | 10 (CI run at 98979b4) | 12 | 8 | 0 (CI run below) |
+| code_change, 9 decisions | | | 2 | 0 |
+| wake, 22 decisions | | | 1 | 0 |
+
+In code_change, Gear at 2 ns gave the same nine codes as trapezoidal steps of 0.1 ns and Gear at 0.25 ns, with the summing node within 0.2 mV. Every loop deck now runs Gear with steps of at most 2 ns and KLU. The resonator decks keep the trapezoidal rule, because Gear moves a ring ten times as far at equal steps, and they take `.option trtol=14 chgtol=1e-13`: over the 200 cycles of setting 15 that took 20% fewer Newton iterations at tt (107,861 against 135,434) and moved the ring by 0.00006% fs there, and at ss_cold it reads 0.2147% fs against 0.214% before (`signoff sim` while choosing the settings).
+
+The other figures of the loop decks hold against the CI run at 98979b4 (trapezoidal 2 ns). Over 300 cycles at the DC setting the swings of x1 are now 0.191, 0.241, 0.243 and 0.123 V at tt, ss_cold, ss_hot and ff_hot, against 0.241, 0.357, 0.246 and 0.121 V, with no overload and the mean code within 0.0005 FS of the input (it was within 0.0014 FS). The highest setting's tone reads 0.0011 FS against 0.0003 FS, and the supply 1.522 mA in both. wake_bias moved by at most 4.4 ns and code_change_start by 0.0001 FS. The runs at tt and the DC setting differ from cycle 0 on, as the review found they would with any change of integration, so the swing at tt moves more than the integration's accuracy. The cost of this choice is in Simulation cost below.
 
 ## Layout
 
@@ -72,28 +134,22 @@ The first OTA (layout/ota.tcl) is drawn in eight rows, mirrored about its centre
 
 ## Simulation cost
 
-Wall time of one run of each bench in the `.ci/run` above (ngspice's analysis time where the deck prints it, else the run's wall time), with eight runs sharing the machine's 8 cores. A run that shares fewer cores takes less; no bench was timed alone on an idle machine.
+Wall time of one run of each bench in the `.ci/run` above (ngspice's analysis time where the deck prints it), with eight or more runs sharing the machine's 8 cores; no bench was timed alone.
 
 | bench | configuration | runs in CI | time of one run |
 |---|---|---|---|
-| mod | nepsdm | 4 | 44.0 to 52.1 min |
-| mod_hi | nepsdm | 1 | 47.0 min |
-| pd | nepsdm | 4 | 34 to 37 s |
-| res_hi | nepsdm | 4 | 12.7 to 14.0 min |
-| res_lo | nepsdm | 4 | 12.6 to 13.8 min |
-| res_mid | nepsdm | 4 | 12.6 to 14.0 min |
-| settle | nepsdm | 4 | 3.2 to 3.6 min |
-| stab | nepsdm | 4 | 10 to 22 s |
-| wake | nepsdm | 4 | 4.2 to 4.8 min |
-| cmp_offset | review | 20 | 5 s |
-| code_change | review | 2 | 3.5 min |
-| res_mm | review | 20 | 1.4 min |
-| res_short8 | review | 2 | 1.3 min |
-| switch | review | 1 | 27 s |
-| int1_settle | bank_g | 4 | 2.7 to 3.0 min |
-| ota_stab | ota | 4 | 0.9 to 1.8 min |
+| mod, Gear 2 ns | nepsdm | 4 | 85.8 to 100.5 min |
+| mod_hi, Gear 2 ns | nepsdm | 1 | 91.1 min |
+| res_lo, res_mid, res_hi | nepsdm | 12 | 12.8 to 15.8 min |
+| wake, Gear 2 ns | nepsdm | 4 | about 7.5 min |
+| model | nepsdm | 4 | about 8 CPU-minutes, two ngspice runs at a time |
+| trim | nepsdm | 20 | about 1.5 min |
+| cal_run, Gear 2 ns | nepsdm | 4 | 16.5 CPU-minutes at ss_cold with 24 cycles a calcode, about 10 with 12 |
+| code_change, Gear 2 ns | review | 2 | about 7 min |
 
-The whole `.ci/run` took 69 minutes of wall time and 488 CPU-minutes (user time of every process it started, from `/usr/bin/time`), against 76 and 513 at 0a22588. That is still far over the 200 CPU-minutes that would let it land on a 2-core machine within CI's 120 minutes; there it would take about four hours. The cost is not closed, and by the analysis below the benches alone cannot close it.
+The whole `.ci/run` at dc550e9 took CI_WALL minutes of wall time and CI_CPU CPU-minutes (user time of every process it started, from `/usr/bin/time`), against 69 and 488 at 98979b4. That run had the short configurations before the models configuration and the model fault's four model runs after its spec runs, and it is over CI's 120 minutes. The commits after it start the models configuration first with the short configurations one after another beside it, take the calibration run to 12 cycles a calcode, and leave the model fault out of CI (signoff/pending). Their CI time was not measured in a whole run. The slowest whole-modulator run (ss_cold) took 100.5 minutes in the run above, so we expect about 105 minutes on this machine's 8 cores, which leaves less room than CI should have; mod and mod_hi may take 118 minutes each.
+
+The whole-loop decks on Gear at 2 ns take 1.6 to 1.7 times their trapezoidal time (each 300-cycle run about 80 CPU-minutes against 44 to 52 minutes), because Gear's truncation error places more points on the same edges. With the model, trim and calibration benches added, the run set is now about 750 CPU-minutes, so CI can land only on 8 cores and with little room. The clock generator's 98 devices that never switch after the release (design review E6) are the next cut, and they are not taken out yet.
 
 Where the time goes (hand runs of 40 cycles of the whole modulator at tt while trimming the benches, on the circuit of 0a22588 with the extracted g bank and OTA and the other cells as schematics, two to four runs sharing the cores):
 
@@ -114,7 +170,7 @@ Three rounds of cuts, with what each kept:
    - The whole-modulator deck at 5 ns steps took 13% fewer accepted points but only 6% fewer iterations and 2% less time over 40 cycles (hand runs at the DC setting and at setting 15). Not kept.
    - A Newton iteration limit of 40 in place of 10 per time point gave the same run to the point: every rejected point is a truncation-error rejection.
 
-Every transient deck uses the trapezoidal rule and KLU. The configurations run one after another, each spreading its benches over every core.
+Every transient deck uses KLU. The whole-loop decks use Gear at 2 ns, the resonator, step, trim and other decks the trapezoidal rule.
 
 ## Set-up
 
