@@ -30,13 +30,13 @@ The OTA noise is an estimate from .noise, because ngspice has no periodic noise 
 
 benches/model.py sweeps a coherent tone at each setting's centre frequency (k·fs/60 rounded to an odd bin, a quarter of the band at the DC setting) over 0.6 to 0.95 FS, 16384 samples with two tone phases averaged at each amplitude, and takes the best amplitude at which both integrators stay within ±0.5 V and the quantizer input within half a step of the outer levels. The SNDR is taken over a band fs/128 wide about the centre frequency with a Hann window (model/sndr.py). `ktc_margin_db` is the in-band error of the model without its noise terms at the worst setting's peak amplitude (four records of 65536 samples), over the in-band output of the same model with its quantizer taken as v = y and only its kT/C terms on, at 85 C.
 
-The figures are the model's, from one `signoff sim signoff/nepsdm.toml model` run at each corner on the working tree above commit 6f34b83, with block parameters simulated on the extracted OTA and g bank and the other cells as schematics. The last two columns come from an earlier version of the bench whose DAC deck read the units 1.1 to 3.8% high (integrated current of a stepped reference capacitor) and whose amplitude sweep was 0.5 to 1.0 FS in one phase.
+The figures are the model's, from the model bench in the CI run at dc550e9, with block parameters simulated on the extracted OTA and g bank and the other cells as schematics.
 
-| figure | limit | tt | ss_cold | ss_hot (earlier) | ff_hot (earlier) |
+| figure | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| sndr_min_db | ≥ 60 | 65.82 (setting 12) | 63.06 (setting 15) | 64.44 (setting 15) | 65.51 (setting 12) |
-| sndr_dc_db | ≥ 76, stretch | 79.13 | 79.95 | 78.20 | 78.01 |
-| ktc_margin_db | ≥ 10 | 10.25 | 11.80 | 12.21 | 10.55 |
+| sndr_min_db | ≥ 60 | 66.12 (setting 15) | 63.22 (setting 15) | 63.68 (setting 15) | 65.62 (setting 12) |
+| sndr_dc_db | ≥ 76, stretch | 79.12 | 80.11 | 78.86 | 78.07 |
+| ktc_margin_db | ≥ 10 | 10.79 | 11.94 | 11.36 | 9.45 |
 | a0_int1_db, a0_int2_db | | 75.14, 75.80 | 74.84, 75.98 | 74.82, 75.11 | 73.10, 71.43 |
 | delay1_ns, tau1_ns | | 1.68, 5.40 | 0.48, 8.13 | 1.45, 7.78 | 1.53, 3.88 |
 | delay2_ns, tau2_ns | | 1.56, 5.37 | 2.04, 7.41 | 1.41, 7.52 | 1.43, 4.26 |
@@ -44,30 +44,15 @@ The figures are the model's, from one `signoff sim signoff/nepsdm.toml model` ru
 | threshold_scale | | 0.79 | 0.70 | 0.70 | 0.84 |
 | ota1_noise_nv (per rtHz at fs/4) | | 8.96 | 8.34 | 10.35 | 9.27 |
 
-The thresholds come out 0.70 to 0.84 of the nominal (2i − 6)/7 in units of y, which raises the quantizer's gain. It has not yet been compared with the comparator decisions of the whole-modulator runs.
+The thresholds come out 0.70 to 0.84 of the nominal (2i − 6)/7 in units of y, which raises the quantizer's gain. In the whole-modulator runs the comparators decide up to a level away from them, depending on the previous code (README, Model).
 
 ## Where the margin goes
 
-We switched the terms on one at a time on the block parameters of the tt and ss_cold runs above, at 0.8 FS, with the in-band error averaged over 16 tone phases of 65536 samples (`mean_sndr` in benches/model.py, run by hand). The ideal loop is the netlist's ratios with nominal thresholds and DAC. The offsets are one seeded draw, so their figure is that draw's and not an average.
-
-| terms | tt, setting 12 | tt, setting 15 | ss_cold, setting 15 |
-|---|---|---|---|
-| ideal loop (dB) | 64.95 | 65.06 | 65.06 |
-| finite gain | −0.41 | −0.21 | −0.19 |
-| settling | −0.29 | +0.11 | −1.07 |
-| measured thresholds | +2.20 | +2.27 | +3.24 |
-| comparator offsets | +0.61 | −0.40 | −0.40 |
-| kT/C at the corner | −0.27 | −0.12 | 0.00 |
-| OTA noise estimate | −0.25 | 0.00 | +0.01 |
-| DAC and trim | −0.12 | −0.04 | +0.40 |
-| all but the thresholds | +0.02 | −0.44 | −1.77 |
-| all | +0.93 | +0.85 | −0.18 |
-
-At the corners the DAC units match a kit unit within 0.01%, so the DAC and trim rows show the spread of the estimate itself, about ±0.4 dB. At tt the circuit's terms together cost at most half a decibel, and the measured thresholds more than make it up. At ss_cold the slower settling costs about 1 dB and the terms together about 1.8 dB before the thresholds.
+The README (Model) gives each term's cost at every corner.
 
 ## Planted fault
 
-tests/faults/ota_cascode_bias_wide.patch draws the OTA's output cascode bias diode 3 um wide in place of 1 um, in the schematic and the layout. On a copy with the patch and `make all`, the stab networks read 48.1 and 48.9 dB of DC gain at tt and the model bench read sndr_min_db = 57.32 (setting 15), against 65.82 without it. Only tt was run.
+tests/faults/ota_cascode_bias_wide.patch draws the OTA's output cascode bias diode 3 um wide in place of 1 um, in the schematic and the layout. It has no [[fault]] entry in CI yet (signoff/pending). On a copy with the patch and `make all`, the stab networks read 48.1 and 48.9 dB of DC gain at tt and the model bench read sndr_min_db = 57.32 (setting 15), against 65.82 without it. Only tt was run.
 
 ## Cost
 
