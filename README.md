@@ -179,7 +179,7 @@ make sim
 make check
 ```
 
-`make sim` installs the Python packages the benches import, netlists every schematic, draws the g bank and the OTA, extracts the OTA (through `signoff extract`) and joins its fingers, and runs the whole modulator at the typical corner, printing its figures. `make check` is the test command: it runs the pytest tests and then `signoff run` on every configuration in signoff/, one after another. `make crossed` runs the crossed corners (doc/crossed_corners.md), outside CI. `.ci/run` installs the tools where they are missing and runs `make check` on a fresh machine, then prints signoff/pending.
+`make sim` installs the Python packages the benches import, netlists every schematic, draws the g bank and the OTA, extracts the OTA (through `signoff extract`) and joins its fingers, and runs the whole modulator at the typical corner, printing its figures. `make check` is the test command: it runs the pytest tests and then `signoff run` on every configuration in signoff/: the models configuration (nepsdm) starts first, the short ones run one after another beside it, and its report is printed when it ends. `make crossed` runs the crossed corners (doc/crossed_corners.md), outside CI. `.ci/run` installs the tools where they are missing and runs `make check` on a fresh machine, then prints signoff/pending.
 
 `signoff` runs ngspice with a .spiceinit of its own, which it writes to build/signoff/CONFIG/spice/ (`ngbehavior=hsa` among others). A deck rerun by hand from a run folder under build/signoff/CONFIG/spec/ gives the run's figures only with `SPICE_USERINIT_DIR` set to that folder; without it the step deck at tt read 1.6 ns off (doc/failures.md).
 
