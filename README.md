@@ -147,7 +147,7 @@ Wall time of one run of each bench in the `.ci/run` above (ngspice's analysis ti
 | cal_run, Gear 2 ns | nepsdm | 4 | 16.5 CPU-minutes at ss_cold with 24 cycles a calcode, about 10 with 12 |
 | code_change, Gear 2 ns | review | 2 | about 7 min |
 
-The whole `.ci/run` at dc550e9 took CI_WALL minutes of wall time and CI_CPU CPU-minutes (user time of every process it started, from `/usr/bin/time`), against 69 and 488 at 98979b4. That run had the short configurations before the models configuration and the model fault's four model runs after its spec runs, and it is over CI's 120 minutes. The commits after it start the models configuration first with the short configurations one after another beside it, take the calibration run to 12 cycles a calcode, and leave the model fault out of CI (signoff/pending). Their CI time was not measured in a whole run. The slowest whole-modulator run (ss_cold) took 100.5 minutes in the run above, so we expect about 105 minutes on this machine's 8 cores, which leaves less room than CI should have; mod and mod_hi may take 118 minutes each.
+The whole `.ci/run` at dc550e9 took 133 minutes of wall time and 878 CPU-minutes (user time of every process it started, from `/usr/bin/time`), against 69 and 488 at 98979b4; the models configuration's spec runs alone took 112 minutes. That run had the short configurations before the models configuration and the model fault's four model runs after its spec runs, and it is over CI's 120 minutes. The commits after it start the models configuration first with the short configurations one after another beside it, take the calibration run to 12 cycles a calcode, and leave the model fault out of CI (signoff/pending), although that run caught it (371 s). Their CI time was not measured in a whole run. The slowest whole-modulator run (ss_cold) took 100.5 minutes in the run above, so we expect about 105 minutes on this machine's 8 cores, which leaves less room than CI should have; mod and mod_hi may take 118 minutes each.
 
 The whole-loop decks on Gear at 2 ns take 1.6 to 1.7 times their trapezoidal time (each 300-cycle run about 80 CPU-minutes against 44 to 52 minutes), because Gear's truncation error places more points on the same edges. With the model, trim and calibration benches added, the run set is now about 750 CPU-minutes, so CI can land only on 8 cores and with little room. The clock generator's 98 devices that never switch after the release (design review E6) are the next cut, and they are not taken out yet.
 

@@ -52,7 +52,7 @@ The README (Model) gives each term's cost at every corner.
 
 ## Planted fault
 
-tests/faults/ota_cascode_bias_wide.patch draws the OTA's output cascode bias diode 3 um wide in place of 1 um, in the schematic and the layout. It has no [[fault]] entry in CI yet (signoff/pending). On a copy with the patch and `make all`, the stab networks read 48.1 and 48.9 dB of DC gain at tt and the model bench read sndr_min_db = 57.32 (setting 15), against 65.82 without it. Only tt was run.
+tests/faults/ota_cascode_bias_wide.patch draws the OTA's output cascode bias diode 3 um wide in place of 1 um, in the schematic and the layout. The CI run at dc550e9 caught it through its [[fault]] entry, which was then taken out of CI for time (signoff/pending). On a copy with the patch and `make all`, the stab networks read 48.1 and 48.9 dB of DC gain at tt and the model bench read sndr_min_db = 57.32 (setting 15), against 65.82 without it. Only tt was run.
 
 ## Cost
 
