@@ -202,17 +202,23 @@ def sndr_loss_db(normal_fs, table_fs):
     and each run's codes are read twice: as the levels that the DAC fed back,
     which is the converter without a level error, and as the table's words.
     Both peaks come from the same runs, so the loss holds the table's error
-    alone and not the run-to-run scatter of a noiseless loop's SNDR. The
-    levels' common offset is left out, as an input offset outside the band.
+    alone and not the run-to-run scatter of the loop's SNDR. The loop carries
+    the kT/C noise of its capacitors at the corner's temperature (the model's
+    ktc term; the summing node's share at the netlist's own attenuation), so
+    the table's error is judged against the converter's own noise floor: a
+    noiseless loop at the DC setting reaches 84 dB, where the table's bow of
+    about 50 ppm would cost up to 1.8 dB that no converter shows. The levels'
+    common offset is left out, as an input offset outside the band.
     """
 
     ratios = netlist.ratios(os.environ["SIGNOFF_NETLIST"])
+    temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    capacitors_only = {"sum_gain": ratios["sum_gain"], "mim_scale": 1.0}     # the draws run at tt, at nominal MIM
     normal_fs = np.asarray(normal_fs, dtype=float)
     table_fs = np.asarray(table_fs, dtype=float)
     losses = []
     for setting, row in enumerate(coefficients.table()):
-        codes = {"g": row["g_code"], "c": row["c_code"], "a2": row["a2_code"], "a2neg": row["a2neg"]}
-        model = loop.from_netlist(ratios, codes)
+        model = loop.build(ratios, loop.codes_of(row), capacitors_only, temperature, terms=["ktc"])
         model.dac = ratios["c1"] * np.diff(normal_fs) / 2
         model.word = np.arange(len(normal_fs), dtype=float)
         centre = setting / 60

@@ -59,16 +59,34 @@ def single_bit_loop(level, cycles, loop=None, first=-1):
     return np.array(signs), np.array(first_states), np.array(second_states)
 
 
+def weighted_average(signs):
+    """The sequencer's average of the sign bits v[0..N-1] from reset, each weighted by the cycles from it to the end.
+
+    From reset x1[n] = -sum_{k<n} (level + v[k]) and x2[N] = c sum_{n=1..N} x1[n], so
+        sum_k (N - k) v[k] = -level N (N + 1) / 2 - x2[N] / c
+    and this average tends to -level with an error of x2[N] / (c N (N + 1) / 2),
+    where the plain mean's is x1[N] / N: at 2^16 cycles about 2e-10 against
+    2e-5 of the single-bit step. The sequencer keeps the running sum of the
+    bits and the sum of that running sum, two accumulators.
+    """
+    signs = np.asarray(signs, dtype=float)
+    cycles = signs.size
+    if cycles == 0:
+        raise TrimError("no sign bits to average")
+    weights = np.arange(cycles, 0, -1, dtype=float)
+    return float(np.dot(weights, signs) / (cycles * (cycles + 1) / 2))
+
+
 def sign_average(level, cycles=CYCLES, loop=None):
-    """Mean of the sign bit over the given cycles from reset."""
-    return float(single_bit_loop(level, cycles, loop)[0].mean())
+    """The sequencer's weighted average of the sign bit over the given cycles from reset."""
+    return weighted_average(single_bit_loop(level, cycles, loop)[0])
 
 
 def trim_table(levels, cycles=CYCLES):
     """The eight levels that the sequencer measures, in units of the single-bit step, from the true ones.
 
     Each code runs from reset for the given cycles, and its entry is the
-    negated mean of the sign bit.
+    negated weighted average of the sign bit (weighted_average).
     """
     levels = _checked(levels, "calibration levels")
     loop = calibration_coefficients()

@@ -56,9 +56,27 @@ def test_level_error_refuses_a_flat_table():
 # SINGLE-BIT LOOP AND TABLE
 
 def test_trim_table_finds_known_levels():
-    # mean(v) = -level - x1[N]/N, and the states stay within two steps
+    # the weighted average's error is x2[N] / (c N (N + 1) / 2), and x2 stays within one step
     levels = 0.25 * IDEAL + np.array([3e-4, -2e-4, 1e-4, 0, 5e-4, -1e-4, 2e-4, -3e-4])
-    assert np.abs(calibration.trim_table(levels) - levels).max() < 2 / calibration.CYCLES
+    c = calibration.calibration_coefficients()[0]
+    cycles = calibration.CYCLES
+    assert np.abs(calibration.trim_table(levels) - levels).max() < 2 / (c * cycles * (cycles + 1) / 2)
+
+
+def test_weighted_average_keeps_the_second_state_alone():
+    level, cycles = 0.2, 64
+    signs, _, second = calibration.single_bit_loop(level, cycles)
+    c = calibration.calibration_coefficients()[0]
+    exact = -level - second[-1] / (c * cycles * (cycles + 1) / 2)
+    assert calibration.weighted_average(signs) == pytest.approx(exact, abs=1e-12)
+    # the first bit weighs N, the last 1
+    assert calibration.weighted_average([1, 0, 0]) == pytest.approx(3 / 6)
+    assert calibration.weighted_average([0, 0, 1]) == pytest.approx(1 / 6)
+
+
+def test_weighted_average_refuses_no_bits():
+    with pytest.raises(calibration.TrimError):
+        calibration.weighted_average([])
 
 
 def test_short_average_stays_within_its_bound():
