@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+import netlist
+
 ROOT = Path(__file__).resolve().parent.parent
 FULL_SCALE = 0.4                # V differential at v = +-1
 PERIOD = 100e-9
@@ -409,6 +411,30 @@ def dac_units(folder):
     return units, float(np.mean(memory))
 
 
+# CAPACITANCE AT THE CORNER
+
+KIT_UNIT_UM = 2.2               # side of the DAC deck's kit units
+KIT_UNITS = 7
+
+
+def mim_scale(folder):
+    """The kit's MIM capacitance at the corner over the netlist reader's nominal one, from the DAC deck's kit units.
+
+    The netlist gives the loop's ratios, which hold at every corner; the
+    absolute capacitance, which sets kT/C, moves with the corner (the fast
+    corner's MIM is about 17% low at this unit size).
+    """
+    log = Path(folder) / "dac.log"
+    if not log.is_file():
+        raise BlockError(f"{log}: not written")
+    farad = need(figures(log.read_text(errors="replace")), ["unit_farad"], "dac")["unit_farad"]
+    nominal = KIT_UNITS * netlist.AREA_FARAD * (KIT_UNIT_UM + netlist.EDGE_UM) ** 2
+    scale = farad / nominal
+    if not 0.5 < scale < 1.5:
+        raise BlockError(f"dac: the kit units read {farad:.4g} F against {nominal:.4g} F nominal")
+    return float(scale)
+
+
 # OTA NOISE
 
 def noise_deck():
@@ -477,6 +503,7 @@ def collect(folder, supply):
         "sum_gain": sum_gain,
         "dac_units": units,
         "dac_memory": memory,
+        "mim_scale": mim_scale(folder),
         "noise": spectra,
         "ota_density": lambda index, low, high: band_density(spectra[index], low, high),
     }

@@ -216,10 +216,12 @@ def build(ratios, codes, blocks, temperature, terms=TERMS, seed=1, band=None):
     if "offsets" in terms:
         model.thresholds = model.thresholds + comparator_offsets(blocks["sum_gain"], seed + 1000)
 
+    # kT/C at the corner's capacitance: the ratios hold, the farads scale.
     if "ktc" in terms:
-        model.noise1 = ktc_rms(load[1]["sampled"], ratios["c_i1"], temperature)
-        model.noise2 = ktc_rms(load[2]["sampled"], ratios["c_i2"], temperature)
-        node = ratios["c_b"] / blocks["sum_gain"]
+        scale = blocks["mim_scale"]
+        model.noise1 = ktc_rms(scale * load[1]["sampled"], scale * ratios["c_i1"], temperature)
+        model.noise2 = ktc_rms(scale * load[2]["sampled"], scale * ratios["c_i2"], temperature)
+        node = scale * ratios["c_b"] / blocks["sum_gain"]
         model.noise_sum = float(np.sqrt(SIDES * BOLTZMANN * temperature / node) / (blocks["sum_gain"] * FULL_SCALE))
 
     # OTA noise is an estimate from .noise: the density in the band stays in the

@@ -132,6 +132,32 @@ def test_dac_units_refuse_a_missing_figure(tmp_path):
         blocks.dac_units(tmp_path)
 
 
+# MIM AT THE CORNER
+
+def kit_units_log(folder, farad):
+    (Path(folder) / "dac.log").write_text(f"unit_farad = {farad}\n")
+
+
+def test_mim_scale_of_nominal_and_low_units(tmp_path):
+    nominal = blocks.KIT_UNITS * 2e-15 * (2.2 + 0.15) ** 2
+    kit_units_log(tmp_path, nominal)
+    assert blocks.mim_scale(tmp_path) == pytest.approx(1.0, rel=1e-9)
+    kit_units_log(tmp_path, 0.83 * nominal)
+    assert blocks.mim_scale(tmp_path) == pytest.approx(0.83, rel=1e-9)
+
+
+@pytest.mark.parametrize("text", ["unit_farad = \n", "unit_farad = -6.6e-14\n", "unit_farad = 1e-12\n", ""])
+def test_mim_scale_refuses_a_missing_or_garbled_figure(tmp_path, text):
+    (tmp_path / "dac.log").write_text(text)
+    with pytest.raises(blocks.BlockError):
+        blocks.mim_scale(tmp_path)
+
+
+def test_mim_scale_refuses_a_missing_log(tmp_path):
+    with pytest.raises(blocks.BlockError):
+        blocks.mim_scale(tmp_path)
+
+
 # NGSPICE RUNS
 
 def test_run_decks_raises_on_ngspice_error(tmp_path):

@@ -138,3 +138,20 @@ def test_dac_memory_zero_is_the_plain_dac():
     u = 0.4 * np.sin(np.arange(300) * 0.3)
     plain = loop.Loop(c1=1.0, g=0.0, c=1 / 3, a1=0.75, a2=1.55)
     assert np.array_equal(plain.run(u)[3], loop.Loop(c1=1.0, g=0.0, c=1 / 3, a1=0.75, a2=1.55, dac_memory=0.0).run(u)[3])
+
+
+def test_ktc_term_follows_the_corner_capacitance():
+    # the fast corner's low MIM raises every kT/C step by 1/sqrt(scale); a scale of 1 is the netlist's
+    ratios = netlist.ratios(CASES / "loop_caps.spice")
+    codes = {"g": 5, "c": 3, "a2": 0, "a2neg": 0}
+    nominal = loop.build(ratios, codes, {"sum_gain": 0.2, "mim_scale": 1.0}, 358.15, terms=["ktc"])
+    low = loop.build(ratios, codes, {"sum_gain": 0.2, "mim_scale": 0.81}, 358.15, terms=["ktc"])
+    for name in ("noise1", "noise2", "noise_sum"):
+        assert getattr(low, name) == pytest.approx(getattr(nominal, name) / 0.9, rel=1e-9)
+    assert nominal.noise1 == pytest.approx(loop.ktc_rms(loop.loads(ratios, codes)[1]["sampled"], ratios["c_i1"], 358.15))
+
+
+def test_ktc_term_needs_the_corner_capacitance():
+    ratios = netlist.ratios(CASES / "loop_caps.spice")
+    with pytest.raises(KeyError):
+        loop.build(ratios, {"g": 5, "c": 3, "a2": 0, "a2neg": 0}, {"sum_gain": 0.2}, 358.15, terms=["ktc"])
