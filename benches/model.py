@@ -128,6 +128,7 @@ def main(argv=None):
     print(f"dac_unit_mean = {units.mean():.6g}")
     print(f"dac_unit_spread_pct = {(units.max() - units.min()) / units.mean() * 100:.4g}")
     print(f"dac_memory = {parameters['dac_memory']:.4g}")
+    print(f"mim_scale = {parameters['mim_scale']:.4g}")
     for index in (1, 2):
         density = parameters["ota_density"](index, *band(0.25))
         print(f"ota{index}_noise_nv = {np.sqrt(density) * 1e9:.4g}")
