@@ -38,10 +38,13 @@ def bubbles(bits):
 
 
 def compare(signs, level):
-    """q3's mean (as +1/-1) against the model's over the same cycles, from the same first decision.
+    """q3's average (as +1/-1) against the model's over the same cycles, from the same first decision.
 
-    Returns the difference of the means, and the count of cycles up to the
-    first decision that differs.
+    Both are the sequencer's weighted average (calibration.weighted_average),
+    which two bounded loops leave apart by their second states' difference
+    over c N (N + 1) / 2, about 0.05 at 12 cycles, where the plain means of
+    the same runs differ by up to 2.5/N. Returns the difference of the
+    averages, and the count of cycles up to the first decision that differs.
     """
     signs = np.asarray(signs)
     if signs.size == 0 or not np.all(np.isin(signs, (-1, 1))):
@@ -49,7 +52,7 @@ def compare(signs, level):
     model = calibration.single_bit_loop(level, signs.size, first=int(signs[0]))[0]
     differ = np.nonzero(model != signs)[0]
     same = int(differ[0]) if differ.size else signs.size
-    return float(abs(signs.mean() - model.mean())), same
+    return float(abs(calibration.weighted_average(signs) - calibration.weighted_average(model))), same
 
 
 def main():
@@ -73,6 +76,7 @@ def main():
         error, same = compare(signs, level)
         errors.append(error)
         print(f"cal{ones}_q3_mean = {signs.mean():.6g}")
+        print(f"cal{ones}_q3_weighted = {calibration.weighted_average(signs):.6g}")
         print(f"cal{ones}_cycles_alike = {same}")
         print(f"cal{ones}_level = {level:.6g}")
 

@@ -196,7 +196,8 @@ def test_compare_agrees_with_the_model_and_sees_a_swapped_sign():
     model = calibration.single_bit_loop(-0.25, 24)[0]
     assert cal_run.compare(model, -0.25) == (0.0, 24)
     error, alike = cal_run.compare(-model, -0.25)
-    assert error == pytest.approx(0.5)
+    assert error == pytest.approx(2 * abs(calibration.weighted_average(model)), abs=1e-12)
+    assert error > 0.45
     # the model takes the first decision from the run, and the next one happens to agree
     assert alike == 2
 

@@ -75,7 +75,7 @@ The OTA's own configuration (signoff/ota.toml) passes DRC and LVS and catches it
 
 ## Model
 
-The loop model (model/loop.py) runs the loop equations sample by sample, with each circuit effect as a term of its own: finite OTA gain, incomplete settling in each phase, the DAC's unit levels, the quantizer's thresholds, comparator offsets, kT/C noise of every sampled capacitor, the OTA's noise and the trim table's output words (doc/model.md). The coefficients are the netlist's capacitor ratios at each setting's codes. Every other parameter comes from block runs that the model bench (benches/model.py) makes at its corner through the corner's models and cells: each OTA's DC gain in its integrator's networks (stab), each integrator's start delay and time constant fitted to a transient step (the step deck), the thresholds from a slow ramp through the summer and the quantizer, the DAC's seven units, and the OTA's input noise from `.noise`. ngspice has no periodic noise analysis, so the OTA's noise in the model is an estimate from that `.noise` run.
+The loop model (model/loop.py) runs the loop equations sample by sample, with each circuit effect as a term of its own: finite OTA gain, incomplete settling in each phase, the DAC's unit levels, the quantizer's thresholds, comparator offsets, kT/C noise of every sampled capacitor, the OTA's noise and the trim table's output words (doc/model.md). The coefficients are the netlist's capacitor ratios at each setting's codes. Every other parameter comes from block runs that the model bench (benches/model.py) makes at its corner through the corner's models and cells: each OTA's DC gain in its integrator's networks (stab), each integrator's start delay and time constant fitted to a transient step (the step deck), the thresholds from a slow ramp through the summer and the quantizer, the DAC's seven units with the corner's MIM capacitance against the nominal one, and the OTA's input noise from `.noise`. The ratios are the netlist's at every corner; kT/C takes the corner's absolute capacitance (0.82 of nominal at ff_hot, 1.21 at ss). ngspice has no periodic noise analysis, so the OTA's noise in the model is an estimate from that `.noise` run.
 
 The model bench sweeps a coherent tone at each setting's centre frequency over 0.6 to 0.95 FS and takes each setting's peak in-band SNDR in the 78 kHz band (OSR 64), with the output words read from the trim table. The model's rows in the results table come from that bench in the CI run above. At every corner the worst setting is 12 or 15, and the DC setting reaches 78 to 80 dB.
 
@@ -97,14 +97,11 @@ At the corners the DAC's units match a kit unit within 0.01%, so the DAC row, an
 
 The model's agreement with the transistors is taken in the mod bench. It runs the same block simulations beside the whole-modulator run, at the same corner, and drives the model noiseless, with the corner's gains, settling, DAC units and thresholds, from the same reset and with the same input. That input carries a seeded dither of 4e-4 FS rms per cycle (about the circuit's own input-referred kT/C noise with the OTA's share), stepped at each rising clk edge, because without it the DC setting locks into a periodic pattern whose 300-cycle RMS follows any change of the integration method. In the CI run above the first integrator's RMS over 300 cycles differs by 24 to 38% between the two (results table), against the 53 to 68% of the ideal loop in the CI run at 98979b4.
 
-Compared cycle by cycle, the two runs agree to about 2% in x1 and x2 until the first decision that differs (cycle 8 at ff_hot, cycle 3 at ss_hot), apart from two causes found and not yet mended:
-
-- x1's first step is 7% smaller on transistors at ff_hot. The schematic C_i1 carries a 54 fF plate fringe in the first integrator's level, as the drawn g bank's units carry theirs, and the model's netlist reader counts MIM devices alone, so the model's c1 and DAC weights are 5% high. Reading the extracted g bank's plain capacitors as well put 3 to 20% more on each g bit and moved the model's resonance, which cost 6 dB at setting 15, so that reading was not kept.
-- At the first decision that differs, the comparators decide a level higher than the ramp's thresholds give (five ones at y = 0.19 against a threshold of 0.24 at ff_hot), and at ss_cold a decision depends on the previous code by up to 17 mV at the comparator inputs (doc/failures.md). From there the transistor loop runs wider excursions of x1 than the model's.
+Compared cycle by cycle, the two runs agree to about 2% in x1 and x2 until the first decision that differs (cycle 8 at ff_hot, cycle 3 at ss_hot). The cause is the quantizer (doc/failures.md, quantizer thresholds): at tt one threshold per comparator separates every decision of the transistor run, at 0.67 to 0.74 of the thresholds that the ramp deck reads, and the same deck driven with the loop's own sequence of y decides like the loop only when x1 and x2 reach the summer through about 10 kohm rather than the deck's 100 ohm, because the latches' kick reaches them through the summer and the OTAs do not hold them as stiffly. Three attempts were recorded against the CI run's transistor runs, offline: the extracted g bank's plain capacitors in the ratios (6 dB lost at setting 15, not kept), C_i1's 54 fF fringe counted (42.0, 36.1, 44.0 and 28.3%, worse, not kept) and ramp thresholds read with 10 kohm on x1 and x2 (20.0, 56.9, 24.0 and 0.2%, with a resistor standing in for the OTAs, not kept). The deck that would remove the cause drives x1 and x2 from the integrators' own OTAs, with the clock generator's latch clock; it costs about a whole-loop cycle per ramp step and is not built, so model_agreement stays pending.
 
 ## Trim and calibration
 
-The trim bench (benches/trim.py) runs one fixed-seed mismatch draw of the kit's capacitors at a time. Its deck holds the bias, the first integrator with its input branch, DAC and g bank, and the c bank as x1's load, with phases from sources behind 300 ohm. It reads each DAC level as the charge that moves into the virtual grounds in phase 2, first at the normal references with q driven by sources, then in calibration mode at the reduced references with each calcode and q[3] held at each value, which gives the single-bit step from the same phases. The model's calibration loop (model/calibration.py, a second-order single-bit loop at the DC setting, 2^16 cycles a code, the sign bit averaged) then writes the table. level_err_pct_fs is the largest error of the normal-mode levels against the table after the one gain and offset that fit all eight. sndr_loss_db reads each model run's codes twice, as the levels the DAC fed back and as the table's words, and takes the largest loss of peak SNDR over the 16 settings. Both readings come from the same runs, so the figure holds the table's error alone and not the scatter of a noiseless model's SNDR from run to run, which was 1 to 2 dB a setting. In the CI run above every draw's level error after trim is 0.0014 to 0.0071% FS, against 0.006 to 0.019% before it, and the SNDR loss misses 1 dB on several draws (signoff/pending).
+The trim bench (benches/trim.py) runs one fixed-seed mismatch draw of the kit's capacitors at a time. Its deck holds the bias, the first integrator with its input branch, DAC and g bank, and the c bank as x1's load, with phases from sources behind 300 ohm. It reads each DAC level as the charge that moves into the virtual grounds in phase 2, first at the normal references with q driven by sources, then in calibration mode at the reduced references with each calcode and q[3] held at each value, which gives the single-bit step from the same phases. The model's calibration loop (model/calibration.py, a second-order single-bit loop at the DC setting, 2^16 cycles a code) then writes the table. The sequencer weights each sign bit by the cycles left after it (the sum of the running sum of the bits), which leaves x2[N]/(c·N(N + 1)/2) of error, about 2e-10 of the single-bit step, where the plain mean leaves x1[N]/N, up to 2e-5 (doc/model.md). level_err_pct_fs is the largest error of the normal-mode levels against the table after the one gain and offset that fit all eight. sndr_loss_db reads each model run's codes twice, as the levels the DAC fed back and as the table's words, and takes the largest loss of peak SNDR over the 16 settings. Both readings come from the same runs, so the figure holds the table's error alone and not the scatter of the model's SNDR from run to run, which was 1 to 2 dB a setting. The loop carries the kT/C of its capacitors at the corner's temperature: a noiseless loop reaches 84 dB at the DC setting, where a table error of 50 ppm costs 2 dB that no converter with this noise shows. The loss is at the DC setting alone; at every other setting it is under 0.1 dB. What limits the table is the difference between the DAC's levels at the reduced and at the normal references, −32 to +22 ppm FS on average over the draws and 10 to 43 ppm rms from draw to draw (doc/failures.md, trim table). In the CI run above every draw's level error after trim is 0.0014 to 0.0071% FS, against 0.006 to 0.019% before it, and the SNDR loss misses 1 dB on several draws (signoff/pending).
 
 The calibration run (benches/cal_run.sp) runs the whole modulator in calibration mode at the DC setting, with calcode 0000000 for 24 cycles from the wake-up release and, after three cycles of rst across the change, 1111111 for 24 cycles. The mean of q[3] over each is compared with the model's single-bit loop from the same first decision. With the single-bit DAC on vrefpl and vrefnl (1.3 and 0.5 V) each decision steps x1 by 0.86 V differential, so the first integrator swings to about 1.05 to 1.25 V, beyond the ±0.5 V of normal operation. The mean of the sign bit depends only on the charge balance at the first integrator while the loop is bounded, so the row bounds it at 1.4 V. A copy with q[3] crossed at the input branch (run by hand at tt on an earlier trapezoidal version of the deck) read q[3] means of −1 and +1, x1 at 1.75 V and a q[3] error of 1.25, which fails every calibration row. The calibration rows in the table above come from `signoff sim` runs of the 12-cycle deck at each corner; the CI run above ran the earlier 24-cycle deck.
 

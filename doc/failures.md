@@ -130,3 +130,15 @@ The whole-loop decks had gone from Gear to trapezoidal steps of at most 2 ns to 
 The trapezoidal rule is not damped, and the latches' regeneration, which starts while seven comparators kick the floating summing node and the ladder's taps, is integrated with a ringing error that can flip a comparator whose input lies within a few tens of millivolts of its threshold. In code_change, trapezoidal 0.1 ns, Gear 0.25 ns and Gear 2 ns gave the same nine codes and summing nodes within 0.2 mV, while trapezoidal 0.5 ns gave '1111101' with the summing node at 36 mV. Every deck that runs the comparators in a loop (mod, mod_hi, code_change, wake and the calibration run) now uses Gear with steps of at most 2 ns, counts such codes and prints the count, and a row of the project's own holds it at zero wherever the deck runs. The CPU times above were taken with eight to twelve runs sharing the machine's 8 cores, so they compare only within a deck.
 
 The converged runs also show that at ss_cold a comparator's decision does not follow the ladder alone. In the first start of code_change, after a cycle with a high code, q5 decided 1 with the summing node at 27 mV against its 44 mV tap difference, and q6 decided 1 at 49 mV against 66 mV, while in the third start q5 decided 1 at 40 mV, as the ladder says. As the seven comparators latch, the summing node falls by about 15 mV and the tap difference by about 11 mV in the first nanosecond. The cause of the 17 mV shift was not traced further. The model takes its thresholds from a block run of the whole quantizer, which sees the kick but not a dependence on the previous code.
+
+## Quantizer thresholds read with the integrators' outputs held stiff
+
+The model's thresholds come from a slow ramp through the summer and the quantizer with x1 and x2 held at the common mode through 100 ohm. In the mod runs of the CI run at dc550e9 (extracted g bank and OTA, the other cells as schematics) the comparators decided 20 of 420 decisions at tt otherwise than those thresholds give for the summing node read in the same cycle, always toward a smaller threshold. One value per comparator separates every decision of the 300 cycles there: comparators 2, 4, 5 and 6 switch between −0.167 and −0.158, 0.163 and 0.168, 0.322 and 0.325, and 0.487 and 0.510 of y, against −0.24, 0.24, 0.44 and 0.68 from the ramp. At ss_cold a comparator's decisions overlap by up to 0.07 of y, so there no single value separates them. The quantizer deck driven cycle by cycle with the transistor run's own first 60 values of y (offline runs with the CI run's header and cells, at tt) reproduced the ramp's decisions with 100 ohm on x1 and x2 (20 of 420 differ from the loop), and nearly the loop's with 2 kohm (14) and 10 kohm (4). As the seven comparators latch, the summing node is kicked by several millivolts (7 mV on a 14 mV node in cycle 3 at tt), and the summer's capacitors carry that kick to x1 and x2; where those are the OTAs' outputs rather than stiff sources, the node settles elsewhere before the latch has decided. Ramp thresholds read with 10 kohm on x1 and x2 are 0.80 to 0.89 of the 100 ohm ones (the ramp reads in steps of 0.04) and took the model's agreement (the mod bench's measure, offline) to 20.0, 56.9, 24.0 and 0.2% at tt, ss_cold, ss_hot and ff_hot, against 38.4, 23.6, 32.9 and 24.1% with the bench's thresholds. A resistor stands in for the OTAs there, so that reading was not put into the model. The fix is a quantizer deck whose x1 and x2 come from the integrators' own OTAs with the clock generator's latch clock, which costs about what a whole-loop cycle costs per ramp step; it is not built yet, and model_agreement stays pending.
+
+## Trim table limited by the sign bit's plain mean
+
+The trim search first took each code's level as the plain mean of the sign bit over 2^16 cycles. That mean equals −level − x1[N]/N, so a bounded first integrator leaves up to about 2e-5 of the single-bit step, which at the reduced references is 4 times larger against the normal levels. With the levels of the CI run at dc550e9's 20 draws, the trimmed table was up to 91 ppm FS from the normal levels, and the noiseless model lost up to 2.51 dB at the DC setting, where it reaches 84 dB (every other setting lost under 0.1 dB). The sequencer now weights each bit by the cycles left after it (doc/model.md); the table's error is then the difference between the levels at the reduced and at the normal references themselves, −32 to +22 ppm on average over the draws and 10 to 43 ppm rms from draw to draw, and the noiseless model's loss at the DC setting fell to 1.80, 1.06 and 1.85 dB on draws 18, 7 and 16, the three worst before. The loss measure also read the table's error against a noiseless loop; it now carries the loop's kT/C at the corner's temperature, which puts the DC setting near the converter's own 79 dB, and the largest loss over the 20 draws is 1.07 dB (offline with the CI run's levels), against 1 dB. The two modes' levels differ because each DAC unit reaches the calibration references through switches of its own, whose charge is a 4 times larger share of the reduced references' charge; that is where the next attempt lies.
+
+## kT/C taken at nominal capacitance at every corner
+
+The model's kT/C read the netlist's capacitors at the kit's nominal MIM at every corner, so ktc_margin read 9.45 dB at ff_hot in the CI run at dc550e9. The kit's low-capacitance corner takes the MIM's area capacitance 11% low and its edge growth from 0.15 to 0.055 um, and the DAC deck's kit units read 0.82 of nominal there and 1.21 at ss. With kT/C at the corner's capacitance the margin reads 8.59 dB at ff_hot and 12.78 and 12.17 dB at ss_cold and ss_hot (`signoff sim` at b8c2708).
