@@ -19,7 +19,7 @@ The loop and its coefficients follow the reference paper's programmable resonato
 
 ## Results
 
-The figures below come from one `.ci/run` in a clean clone with an empty HOME, on ngspice 45 through `signoff`, at commit dc550e9, unless a row says otherwise. The leaf cells are their xschem netlists with junction areas and the SPICE levels' estimated wire loads. The g bank and the OTA are their extracted layouts (Magic, capacitance only) in every models configuration; both OTAs are the one drawn cell, simulated from its extraction with each device's fingers joined. The model's rows come from the loop model with its parameters simulated on those netlists at the same corner. The commits after dc550e9 shortened the calibration run to 12 cycles a calcode, took the model fault out of CI and changed how CI schedules the configurations; the calibration rows below come from `signoff sim` runs of the shortened deck at each corner, and no whole `.ci/run` was made after those commits.
+The figures below come from one `.ci/run` in a clean clone with an empty HOME, on ngspice 45 through `signoff`, at commit b807d45, unless a row says otherwise. The leaf cells are their xschem netlists with junction areas and the SPICE levels' estimated wire loads. The g bank and the OTA are their extracted layouts (Magic, capacitance only) in every models configuration; both OTAs are the one drawn cell, simulated from its extraction with each device's fingers joined. The model's rows come from the loop model with its parameters simulated on those netlists at the same corner.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | from | status |
 |---|---|---|---|---|---|---|---|
@@ -40,13 +40,13 @@ The figures below come from one `.ci/run` in a clean clone with an empty HOME, o
 | wake_bias (ns) | ≤ 1000 | 109 | 120 | 123 | 99 | transistors | met |
 | wake_normal (cycles) | 0 | 0 | 0 | 0 | 0 | transistors | met |
 | powerdown_current at 85 C (uA), stretch | < 1 | 0.0097 | 0.0086 | 0.0086 | 0.026 | transistors | met |
-| sndr_worst, after trim (dB) | ≥ 60 | 66.1 (setting 15) | 63.2 (15) | 63.7 (15) | 65.6 (12) | model | met |
-| sndr_dc, stretch (dB) | ≥ 76 | 79.1 | 80.1 | 78.9 | 78.1 | model | met |
-| ktc_margin, at 85 C (dB) | ≥ 10 | 10.8 | 11.9 | 11.4 | 9.45 | model | pending |
-| trim_levels, 20 draws at tt (% FS) | ≤ 0.02 | 0.0014 to 0.0071 | | | | transistors and model | met |
-| trim_sndr, 20 draws at tt (dB) | ≤ 1 | 0.030 to 2.51 | | | | model | pending |
+| sndr_worst, after trim (dB) | ≥ 60 | 66.1 (setting 15) | 63.4 (15) | 63.3 (15) | 65.7 (12) | model | met |
+| sndr_dc, stretch (dB) | ≥ 76 | 78.9 | 80.1 | 78.9 | 77.7 | model | met |
+| ktc_margin, at 85 C (dB) | ≥ 10 | 10.8 | 12.8 | 12.2 | 8.59 | model | pending |
+| trim_levels, 20 draws at tt (% FS) | ≤ 0.02 | 0.0011 to 0.0052 | | | | transistors and model | met |
+| trim_sndr, 20 draws at tt (dB) | ≤ 1 | 0.010 to 1.07 | | | | model | pending |
 
-hi_setting_tone and supply_current are set at the typical corner alone. Rows marked pending carry their reasons in signoff/pending, and the logic and flow rows have no bench yet. integrator_settling and resonance_high have had three recorded attempts each and are met at tt and ff_hot; the work on the slow corners that the design review's E1 to E6 describe has not been done yet. The resonator rows come from testbenches whose phases are sources with the clock generator's shortest phases (ss_hot) behind 300 ohm; the clock generator itself is in the whole-modulator and wake-up runs. ktc_margin misses at ff_hot, where the low capacitors raise every sampled capacitor's kT/C noise, and has had no design attempt yet.
+hi_setting_tone and supply_current are set at the typical corner alone. Rows marked pending carry their reasons in signoff/pending, and the logic and flow rows have no bench yet. integrator_settling and resonance_high have had three recorded attempts each and are met at tt and ff_hot; the work on the slow corners that the design review's E1 to E6 describe has not been done yet. The resonator rows come from testbenches whose phases are sources with the clock generator's shortest phases (ss_hot) behind 300 ohm; the clock generator itself is in the whole-modulator and wake-up runs. ktc_margin misses at ff_hot, where the MIM is 0.82 of nominal and every sampled capacitor's kT/C noise is 0.86 dB above tt's; it has had no design attempt yet, because the capacitance it asks for is what the slow corners' settling cannot afford (doc/model.md, kT/C budget).
 
 The two OTAs' DC gains in their integrator networks are 75.1 and 75.8 dB at tt, 74.8 and 76.0 at ss_cold, 74.8 and 75.1 at ss_hot, and 73.1 and 71.4 at ff_hot (stab). The first OTA draws 0.62 mA and the second 0.77 mA at tt.
 
@@ -64,10 +64,10 @@ The project's own rows, from the same run (signoff/review.toml, and the bubble a
 | mod_bubbles (codes) | 0 | tt 0, ss_cold 0, ss_hot 0, ff_hot 0 | met |
 | mod_hi_bubbles, tt (codes) | 0 | 0 | met |
 | wake_bubbles (codes) | 0 | 0 at every corner | met |
-| cal_bubbles (codes) | 0 | 0 at every corner (`signoff sim`, 12-cycle deck) | met |
-| cal_integrator1_swing (V) | ≤ 1.4 | 1.056, 1.049, 1.044, 1.050 at tt, ss_cold, ss_hot, ff_hot (`signoff sim`, 12-cycle deck) | met |
-| cal_integrator2_swing (V) | ≤ 0.6 | 0.462, 0.478, 0.478, 0.484 (same runs) | met |
-| cal_q3_mean (FS) | ≤ 0.2 | 0, 0, 0.167, 0 (same runs) | met |
+| cal_bubbles (codes) | 0 | 0 at every corner | met |
+| cal_integrator1_swing (V) | ≤ 1.4 | 1.056, 1.049, 1.044, 1.050 at tt, ss_cold, ss_hot, ff_hot | met |
+| cal_integrator2_swing (V) | ≤ 0.6 | 0.462, 0.478, 0.478, 0.484 | met |
+| cal_q3_mean, the sequencer's weighted average (FS) | ≤ 0.1 | 0, 0, 0.026, 0 | met |
 
 The code-change bench ends its comparison at the first decision that differs between its two starts and counts it only if their summing nodes lie more than 0.002 FS apart (doc/failures.md).
 
@@ -77,7 +77,7 @@ The OTA's own configuration (signoff/ota.toml) passes DRC and LVS and catches it
 
 The loop model (model/loop.py) runs the loop equations sample by sample, with each circuit effect as a term of its own: finite OTA gain, incomplete settling in each phase, the DAC's unit levels, the quantizer's thresholds, comparator offsets, kT/C noise of every sampled capacitor, the OTA's noise and the trim table's output words (doc/model.md). The coefficients are the netlist's capacitor ratios at each setting's codes. Every other parameter comes from block runs that the model bench (benches/model.py) makes at its corner through the corner's models and cells: each OTA's DC gain in its integrator's networks (stab), each integrator's start delay and time constant fitted to a transient step (the step deck), the thresholds from a slow ramp through the summer and the quantizer, the DAC's seven units with the corner's MIM capacitance against the nominal one, and the OTA's input noise from `.noise`. The ratios are the netlist's at every corner; kT/C takes the corner's absolute capacitance (0.82 of nominal at ff_hot, 1.21 at ss). ngspice has no periodic noise analysis, so the OTA's noise in the model is an estimate from that `.noise` run.
 
-The model bench sweeps a coherent tone at each setting's centre frequency over 0.6 to 0.95 FS and takes each setting's peak in-band SNDR in the 78 kHz band (OSR 64), with the output words read from the trim table. The model's rows in the results table come from that bench in the CI run above. At every corner the worst setting is 12 or 15, and the DC setting reaches 78 to 80 dB.
+The model bench sweeps a coherent tone at each setting's centre frequency over 0.6 to 0.95 FS and takes each setting's peak in-band SNDR in the 78 kHz band (OSR 64), with the output words read from the trim table. The model's rows in the results table come from that bench in the CI run above. At every corner the worst setting is 12 or 15, and the DC setting reaches 77.7 to 80.1 dB.
 
 The ideal loop with the landed coefficient table gives about 65 dB at settings 12 and 15, so the 60 dB row has about 5 dB for every loss. Where it goes, with the terms switched on one at a time at 0.8 FS on each corner's block parameters (the model's in-band error averaged over four tone phases of 65,536 samples, hand runs of `mean_sndr` in benches/model.py on the block outputs of the `signoff sim` model runs made while building it):
 
@@ -93,7 +93,7 @@ The ideal loop with the landed coefficient table gives about 65 dB at settings 1
 | DAC units and trim | −0.51 | −0.10 | +0.62 | +0.30 | −0.13 | −0.11 |
 | every term | +0.50 | +0.64 | −0.12 | +0.38 | +0.23 | +0.60 |
 
-At the corners the DAC's units match a kit unit within 0.01%, so the DAC row, and every figure under about 0.5 dB, shows the spread of the estimate itself rather than a cost. Finite gain and settling cost up to 1.5 and 1.1 dB, most at setting 12, where the NTF's zeros sit deepest in the band, and at ss_cold. The thresholds that the quantizer's ramp measures lie at 0.70 to 0.84 of their nominal places, which raises the quantizer's gain and gives back 1.3 to 3.4 dB. That gain is what the circuit shows on a slow ramp, and the whole-modulator runs decide differently again (model agreement below), so we do not count on it as margin.
+At the corners the DAC's units match a kit unit within 0.01%, so the DAC row, and every figure under about 0.5 dB, shows the spread of the estimate itself rather than a cost. Finite gain and settling cost up to 1.5 and 1.1 dB, most at setting 12, where the NTF's zeros sit deepest in the band, and at ss_cold. The thresholds that the quantizer's ramp measures lie at 0.70 to 0.84 of their nominal places, which raises the quantizer's gain and gives back 1.3 to 3.4 dB. That gain is what the circuit shows on a slow ramp, and the whole-modulator runs decide differently again (model agreement below), so we do not count on it as margin. Those hand runs took kT/C at the kit's nominal MIM at every corner and the plain-mean trim table; the model now takes the corner's MIM (0.82 of nominal at ff_hot, 1.21 at ss, 0.86 dB more kT/C power at ff_hot) and the weighted trim average, and the results table's model rows come from that.
 
 The model's agreement with the transistors is taken in the mod bench. It runs the same block simulations beside the whole-modulator run, at the same corner, and drives the model noiseless, with the corner's gains, settling, DAC units and thresholds, from the same reset and with the same input. That input carries a seeded dither of 4e-4 FS rms per cycle (about the circuit's own input-referred kT/C noise with the OTA's share), stepped at each rising clk edge, because without it the DC setting locks into a periodic pattern whose 300-cycle RMS follows any change of the integration method. In the CI run above the first integrator's RMS over 300 cycles differs by 24 to 38% between the two (results table), against the 53 to 68% of the ideal loop in the CI run at 98979b4.
 
@@ -101,9 +101,9 @@ Compared cycle by cycle, the two runs agree to about 2% in x1 and x2 until the f
 
 ## Trim and calibration
 
-The trim bench (benches/trim.py) runs one fixed-seed mismatch draw of the kit's capacitors at a time. Its deck holds the bias, the first integrator with its input branch, DAC and g bank, and the c bank as x1's load, with phases from sources behind 300 ohm. It reads each DAC level as the charge that moves into the virtual grounds in phase 2, first at the normal references with q driven by sources, then in calibration mode at the reduced references with each calcode and q[3] held at each value, which gives the single-bit step from the same phases. The model's calibration loop (model/calibration.py, a second-order single-bit loop at the DC setting, 2^16 cycles a code) then writes the table. The sequencer weights each sign bit by the cycles left after it (the sum of the running sum of the bits), which leaves x2[N]/(c·N(N + 1)/2) of error, about 2e-10 of the single-bit step, where the plain mean leaves x1[N]/N, up to 2e-5 (doc/model.md). level_err_pct_fs is the largest error of the normal-mode levels against the table after the one gain and offset that fit all eight. sndr_loss_db reads each model run's codes twice, as the levels the DAC fed back and as the table's words, and takes the largest loss of peak SNDR over the 16 settings. Both readings come from the same runs, so the figure holds the table's error alone and not the scatter of the model's SNDR from run to run, which was 1 to 2 dB a setting. The loop carries the kT/C of its capacitors at the corner's temperature: a noiseless loop reaches 84 dB at the DC setting, where a table error of 50 ppm costs 2 dB that no converter with this noise shows. The loss is at the DC setting alone; at every other setting it is under 0.1 dB. What limits the table is the difference between the DAC's levels at the reduced and at the normal references, −32 to +22 ppm FS on average over the draws and 10 to 43 ppm rms from draw to draw (doc/failures.md, trim table). In the CI run above every draw's level error after trim is 0.0014 to 0.0071% FS, against 0.006 to 0.019% before it, and the SNDR loss misses 1 dB on several draws (signoff/pending).
+The trim bench (benches/trim.py) runs one fixed-seed mismatch draw of the kit's capacitors at a time. Its deck holds the bias, the first integrator with its input branch, DAC and g bank, and the c bank as x1's load, with phases from sources behind 300 ohm. It reads each DAC level as the charge that moves into the virtual grounds in phase 2, first at the normal references with q driven by sources, then in calibration mode at the reduced references with each calcode and q[3] held at each value, which gives the single-bit step from the same phases. The model's calibration loop (model/calibration.py, a second-order single-bit loop at the DC setting, 2^16 cycles a code) then writes the table. The sequencer weights each sign bit by the cycles left after it (the sum of the running sum of the bits), which leaves x2[N]/(c·N(N + 1)/2) of error, about 2e-10 of the single-bit step, where the plain mean leaves x1[N]/N, up to 2e-5 (doc/model.md). level_err_pct_fs is the largest error of the normal-mode levels against the table after the one gain and offset that fit all eight. sndr_loss_db reads each model run's codes twice, as the levels the DAC fed back and as the table's words, and takes the largest loss of peak SNDR over the 16 settings. Both readings come from the same runs, so the figure holds the table's error alone and not the scatter of the model's SNDR from run to run, which was 1 to 2 dB a setting. The loop carries the kT/C of its capacitors at the corner's temperature: a noiseless loop reaches 84 dB at the DC setting, where a table error of 50 ppm costs 2 dB that no converter with this noise shows. The loss is at the DC setting alone; at every other setting it is under 0.1 dB. What limits the table is the difference between the DAC's levels at the reduced and at the normal references, −32 to +22 ppm FS on average over the draws and 10 to 43 ppm rms from draw to draw (doc/failures.md, trim table). In the CI run above every draw's level error after trim is 0.0011 to 0.0052% FS, against 0.0032 to 0.019% before it, and the SNDR loss is 0.010 to 1.07 dB, over 1 dB on draw 19 alone (signoff/pending). In the CI run at dc550e9, with the plain mean and a noiseless loop, the loss reached 2.51 dB.
 
-The calibration run (benches/cal_run.sp) runs the whole modulator in calibration mode at the DC setting, with calcode 0000000 for 24 cycles from the wake-up release and, after three cycles of rst across the change, 1111111 for 24 cycles. The mean of q[3] over each is compared with the model's single-bit loop from the same first decision. With the single-bit DAC on vrefpl and vrefnl (1.3 and 0.5 V) each decision steps x1 by 0.86 V differential, so the first integrator swings to about 1.05 to 1.25 V, beyond the ±0.5 V of normal operation. The mean of the sign bit depends only on the charge balance at the first integrator while the loop is bounded, so the row bounds it at 1.4 V. A copy with q[3] crossed at the input branch (run by hand at tt on an earlier trapezoidal version of the deck) read q[3] means of −1 and +1, x1 at 1.75 V and a q[3] error of 1.25, which fails every calibration row. The calibration rows in the table above come from `signoff sim` runs of the 12-cycle deck at each corner; the CI run above ran the earlier 24-cycle deck.
+The calibration run (benches/cal_run.sp) runs the whole modulator in calibration mode at the DC setting, with calcode 0000000 for 12 cycles from the wake-up release and, after three cycles of rst across the change, 1111111 for 12 cycles. The sequencer's weighted average of q[3] over each is compared with the model's single-bit loop from the same first decision; two bounded loops' averages differ by at most their second states' difference over c·N(N + 1)/2, about 0.05 at 12 cycles, where their plain means differ by up to 2.5/N (0.167 at ss_hot in a `signoff sim` run of this deck). With the single-bit DAC on vrefpl and vrefnl (1.3 and 0.5 V) each decision steps x1 by 0.86 V differential, so the first integrator swings to about 1.05 to 1.25 V, beyond the ±0.5 V of normal operation. The mean of the sign bit depends only on the charge balance at the first integrator while the loop is bounded, so the row bounds it at 1.4 V. A copy with q[3] crossed at the input branch (run by hand at tt on an earlier trapezoidal version of the deck) read q[3] means of −1 and +1, x1 at 1.75 V and a q[3] error of 1.25, which fails every calibration row. In the CI run above the weighted averages lie within 0.026 of the model's at every corner.
 
 ## Whole-loop integration
 
@@ -131,22 +131,25 @@ The first OTA (layout/ota.tcl) is drawn in eight rows, mirrored about its centre
 
 ## Simulation cost
 
-Wall time of one run of each bench in the `.ci/run` above (ngspice's analysis time where the deck prints it), with eight or more runs sharing the machine's 8 cores; no bench was timed alone.
+Wall time of one run of each bench in the `.ci/run` above, read from its run folder's file times (for the whole-loop runs ngspice's own analysis time agrees within 0.5 min), with eight or more runs sharing the machine's 8 cores; no bench was timed alone.
 
 | bench | configuration | runs in CI | time of one run |
 |---|---|---|---|
-| mod, Gear 2 ns | nepsdm | 4 | 85.8 to 100.5 min |
-| mod_hi, Gear 2 ns | nepsdm | 1 | 91.1 min |
-| res_lo, res_mid, res_hi | nepsdm | 12 | 12.8 to 15.8 min |
-| wake, Gear 2 ns | nepsdm | 4 | about 7.5 min |
-| model | nepsdm | 4 | about 8 CPU-minutes, two ngspice runs at a time |
-| trim | nepsdm | 20 | about 1.5 min |
-| cal_run, Gear 2 ns | nepsdm | 4 | 16.5 CPU-minutes at ss_cold with 24 cycles a calcode, about 10 with 12 |
-| code_change, Gear 2 ns | review | 2 | about 7 min |
+| mod, Gear 2 ns | nepsdm | 4 | 69.8 to 80.8 min |
+| mod_hi, Gear 2 ns | nepsdm | 1 | 73.8 min |
+| res_lo, res_mid, res_hi | nepsdm | 12 | 8.1 to 20.5 min |
+| settle | nepsdm | 4 | 2.7 to 3.1 min |
+| wake, Gear 2 ns | nepsdm | 4 | 5.5 to 6.1 min |
+| model | nepsdm | 4 | 4.5 to 5.0 min, two ngspice runs at a time |
+| trim | nepsdm | 20 | 1.6 to 2.5 min |
+| cal_run, Gear 2 ns, 12 cycles a calcode | nepsdm | 4 | 7.5 to 8.3 min |
+| the model fault (build and four model runs) | nepsdm | 1 | 4.6 min (286 s in the faults check) |
+| code_change, Gear 2 ns | review | 2 | 8.0 to 8.4 min |
+| int1_settle | bank_g | 4 | 8.6 to 9.1 min |
 
-The whole `.ci/run` at dc550e9 took 133 minutes of wall time and 878 CPU-minutes (user time of every process it started, from `/usr/bin/time`), against 69 and 488 at 98979b4; the models configuration's spec runs alone took 112 minutes. That run had the short configurations before the models configuration and the model fault's four model runs after its spec runs, and it is over CI's 120 minutes. The commits after it start the models configuration first with the short configurations one after another beside it, take the calibration run to 12 cycles a calcode, and leave the model fault out of CI (signoff/pending), although that run caught it (371 s). Their CI time was not measured in a whole run. The slowest whole-modulator run (ss_cold) took 100.5 minutes in the run above, so we expect about 105 minutes on this machine's 8 cores, which leaves less room than CI should have; mod and mod_hi may take 118 minutes each.
+The whole `.ci/run` at b807d45 took 89.6 minutes of wall time and 669 CPU-minutes (40,160 s of user time of every process it started, from `/usr/bin/time`), in a clean clone with an empty HOME. The models configuration starts first, with the short configurations one after another beside it; its spec runs took 84 minutes and its model fault, which sndr_worst caught, 4.8 minutes after them. The slowest whole-modulator run (ss_cold) set the time: 80.8 minutes from the start. The run at dc550e9, with the short configurations first, the 24-cycle calibration run and the same model fault, took 133 minutes and 878 CPU-minutes; its whole-modulator runs took 86 to 101 minutes each with more runs sharing the cores.
 
-The whole-loop decks on Gear at 2 ns take 1.6 to 1.7 times their trapezoidal time (each 300-cycle run about 80 CPU-minutes against 44 to 52 minutes), because Gear's truncation error places more points on the same edges. With the model, trim and calibration benches added, the run set is now about 750 CPU-minutes, so CI can land only on 8 cores and with little room. The clock generator's 98 devices that never switch after the release (design review E6) are the next cut, and they are not taken out yet.
+The whole-loop decks on Gear at 2 ns take 1.6 to 1.7 times their trapezoidal time (each 300-cycle run about 80 CPU-minutes against 44 to 52 minutes), because Gear's truncation error places more points on the same edges. With the model, trim and calibration benches added, the run set is now about 670 CPU-minutes, so CI can land only on 8 cores, with about 30 minutes to spare there. The clock generator's 98 devices that never switch after the release (design review E6) are the next cut, and they are not taken out yet.
 
 Where the time goes (hand runs of 40 cycles of the whole modulator at tt while trimming the benches, on the circuit of 0a22588 with the extracted g bank and OTA and the other cells as schematics, two to four runs sharing the cores):
 

@@ -24,7 +24,7 @@ The coefficients c1, g, c, a1 and a2 are the netlist's capacitor ratios at the s
 
 The OTA noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The in-band density stays in band, and the white floor (read from 5 to 20 MHz) between fs/2 and the closed loop's noise bandwidth 1/(4τ) is folded into it. It enters as charge on every capacitor at the virtual ground.
 
-The netlist's capacitors are read at the kit's nominal MIM (2 fF/um² with 0.15 um of edge growth), which sets the ratios at every corner. kT/C takes the absolute capacitance, which moves with the corner: the DAC deck's seven kit units read 1.00 of nominal at tt, 1.21 at ss_cold and ss_hot and 0.82 at ff_hot (the kit units' capacitance from the DAC deck's AC run over the nominal one, in signoff sim runs of the model bench at b8c2708), and every sampled and integrating capacitor of the kT/C term is scaled by that figure.
+The netlist's capacitors are read at the kit's nominal MIM (2 fF/um² with 0.15 um of edge growth), which sets the ratios at every corner. kT/C takes the absolute capacitance, which moves with the corner: the DAC deck's seven kit units read 1.00 of nominal at tt, 1.21 at ss_cold and ss_hot and 0.82 at ff_hot (mim_scale: the kit units' capacitance from the DAC deck's AC run over the nominal one, in the CI run at b807d45), and every sampled and integrating capacitor of the kT/C term is scaled by that figure.
 
 `trim_table(levels)` runs the calibration loop as the sequencer will: the loop at the DC setting with the input feed-forward on the common mode, the sign comparator alone, one DAC level as its input, 2^16 cycles a code. The sequencer weights each sign bit by the cycles left after it, which is the sum of the running sum of the bits (two accumulators). From reset x1[n] = −Σ_{k<n}(level + v[k]) and x2[N] = c·Σ_{n=1..N} x1[n], so Σ_k (N − k)·v[k] = −level·N(N + 1)/2 − x2[N]/c, and the weighted average's error is x2[N]/(c·N(N + 1)/2), about 2e-10 of the single-bit step at 2^16 cycles, where the plain mean's is x1[N]/N, up to 2e-5. In the model with a leak of 5e-4 a cycle on both integrators and 1e-4 rms of noise on x1 the weighted average left 1 ppm of level error after gain and offset, the plain mean 18 ppm (offline check, not a bench). Levels are in FS of the single-bit reference, which is 0.25 of the normal-mode DAC levels (the 1.1/0.7 V calibration references against the single-bit DAC's C_in on 1.3/0.5 V).
 
@@ -32,7 +32,7 @@ The netlist's capacitors are read at the kit's nominal MIM (2 fF/um² with 0.15 
 
 benches/model.py sweeps a coherent tone at each setting's centre frequency (k·fs/60 rounded to an odd bin, a quarter of the band at the DC setting) over 0.6 to 0.95 FS, 16384 samples with two tone phases averaged at each amplitude, and takes the best amplitude at which both integrators stay within ±0.5 V and the quantizer input within half a step of the outer levels. The SNDR is taken over a band fs/128 wide about the centre frequency with a Hann window (model/sndr.py). `ktc_margin_db` is the in-band error of the model without its noise terms at the worst setting's peak amplitude (four records of 65536 samples), over the in-band output of the same model with its quantizer taken as v = y and only its kT/C terms on, at 85 C.
 
-The figures are the model's, from `signoff sim` runs of the model bench at b8c2708 (the weighted trim average and kT/C at the corner's MIM), with block parameters simulated on the extracted OTA and g bank and the other cells as schematics. The block parameters are the same as in the CI run at dc550e9.
+The figures are the model's, from the model bench in the CI run at b807d45 (the weighted trim average and kT/C at the corner's MIM), with block parameters simulated on the extracted OTA and g bank and the other cells as schematics. `signoff sim` runs of the bench at b8c2708 gave the same figures.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
