@@ -380,6 +380,14 @@ echo unit_farad = $&farad
 """
 
 
+def kit_unit_farad(folder):
+    """The DAC deck's seven kit units, in farad, from its AC run."""
+    log = Path(folder) / "dac.log"
+    if not log.is_file():
+        raise BlockError(f"{log}: not written")
+    return need(figures(log.read_text(errors="replace")), ["unit_farad"], "dac")["unit_farad"]
+
+
 def dac_units(folder):
     """Each thermometer unit's weight against a kit unit's charge (1 for an exact unit), and the DAC's memory.
 
@@ -391,10 +399,7 @@ def dac_units(folder):
     """
     folder = Path(folder)
     time, (charge_p, charge_n) = read_table(folder / "dac.txt", 2)
-    log = folder / "dac.log"
-    if not log.is_file():
-        raise BlockError(f"{log}: not written")
-    farad = need(figures(log.read_text(errors="replace")), ["unit_farad"], "dac")["unit_farad"]
+    farad = kit_unit_farad(folder)
     # ph2 ends just after each clk edge and ph1 starts 3.5 ns after it
     marks = np.interp(np.arange(1, DAC_CYCLES + 1) * PERIOD + 2e-9, time, charge_p - charge_n)
     per_cycle = np.diff(marks)
@@ -424,11 +429,8 @@ def mim_scale(folder):
     absolute capacitance, which sets kT/C, moves with the corner (the fast
     corner's MIM is about 17% low at this unit size).
     """
-    log = Path(folder) / "dac.log"
-    if not log.is_file():
-        raise BlockError(f"{log}: not written")
-    farad = need(figures(log.read_text(errors="replace")), ["unit_farad"], "dac")["unit_farad"]
-    nominal = KIT_UNITS * netlist.AREA_FARAD * (KIT_UNIT_UM + netlist.EDGE_UM) ** 2
+    farad = kit_unit_farad(folder)
+    nominal = netlist.nominal_farad(KIT_UNIT_UM, KIT_UNIT_UM, KIT_UNITS)
     scale = farad / nominal
     if not 0.5 < scale < 1.5:
         raise BlockError(f"dac: the kit units read {farad:.4g} F against {nominal:.4g} F nominal")

@@ -16,6 +16,11 @@ def _words(line):
     return re.findall(r"""(?:'[^']*'|"[^"]*"|\{[^}]*\}|\S)+""", re.sub(r"\s*=\s*", "=", line))
 
 
+def nominal_farad(width, length, count=1):
+    """A cap_mim_m3_1's capacitance at the kit's nominal corner, from its drawn sides in um."""
+    return AREA_FARAD * (width + EDGE_UM) * (length + EDGE_UM) * count
+
+
 def capacitors(text):
     """{subcircuit: [(node, node, farad)]} of every cap_mim_m3_1 in the netlist."""
     found, inside = {}, None
@@ -36,7 +41,7 @@ def capacitors(text):
                 count = float(values.get("m", values.get("mf", 1)))
             except (KeyError, ValueError):
                 raise NetlistError(f"{inside}: capacitor {words[0]} has no readable size") from None
-            farad = AREA_FARAD * (width + EDGE_UM) * (length + EDGE_UM) * count
+            farad = nominal_farad(width, length, count)
             found[inside].append((words[1].lower(), words[2].lower(), farad))
     return found
 

@@ -137,8 +137,8 @@ The model's thresholds come from a slow ramp through the summer and the quantize
 
 ## Trim table limited by the sign bit's plain mean
 
-The trim search first took each code's level as the plain mean of the sign bit over 2^16 cycles. That mean equals −level − x1[N]/N, so a bounded first integrator leaves up to about 2e-5 of the single-bit step, which at the reduced references is 4 times larger against the normal levels. With the levels of the CI run at dc550e9's 20 draws, the trimmed table was up to 91 ppm FS from the normal levels, and the noiseless model lost up to 2.51 dB at the DC setting, where it reaches 84 dB (every other setting lost under 0.1 dB). The sequencer now weights each bit by the cycles left after it (doc/model.md); the table's error is then the difference between the levels at the reduced and at the normal references themselves, −32 to +22 ppm on average over the draws and 10 to 43 ppm rms from draw to draw, and the noiseless model's loss at the DC setting fell to 1.80, 1.06 and 1.85 dB on draws 18, 7 and 16, the three worst before. The loss measure also read the table's error against a noiseless loop; it now carries the loop's kT/C at the corner's temperature, which puts the DC setting near the converter's own 79 dB, and the largest loss over the 20 draws is 1.07 dB (offline with that run's levels, and the same in the CI run at b807d45), against 1 dB. The two modes' levels differ because each DAC unit reaches the calibration references through switches of its own, whose charge is a 4 times larger share of the reduced references' charge; that is where the next attempt lies.
+The trim search first took each code's level as the plain mean of the sign bit over 2^16 cycles. That mean equals −level − x1[N]/N, so a bounded first integrator leaves up to about 2e-5 of the single-bit step, which at the reduced references is 4 times larger against the normal levels. With the levels of the CI run at dc550e9's 20 draws (transistor runs of the first integrator with the extracted g bank and OTA and the other cells as schematics, the table and the loss from the model), the trimmed table was up to 91 ppm FS from the normal levels, and the noiseless model lost up to 2.51 dB at the DC setting, where it reaches 84 dB (every other setting lost under 0.1 dB). The sequencer now weights each bit by the cycles left after it (doc/model.md); the table's error is then the difference between the levels at the reduced and at the normal references themselves, −32 to +22 ppm on average over the draws and 10 to 43 ppm rms from draw to draw, and the noiseless model's loss at the DC setting fell to 1.80, 1.06 and 1.85 dB on draws 18, 7 and 16, the three worst before. The loss measure also read the table's error against a noiseless loop; it now carries the loop's kT/C at the corner's temperature, which puts the DC setting near the converter's own 79 dB, and the largest loss over the 20 draws is 1.07 dB (offline with that run's levels, and the same in the CI run at b807d45), against 1 dB. The two modes' levels differ because each DAC unit reaches the calibration references through switches of its own, whose charge is a 4 times larger share of the reduced references' charge; that is where the next attempt lies.
 
 ## kT/C taken at nominal capacitance at every corner
 
-The model's kT/C read the netlist's capacitors at the kit's nominal MIM at every corner, so ktc_margin read 9.45 dB at ff_hot in the CI run at dc550e9. The kit's low-capacitance corner takes the MIM's area capacitance 11% low and its edge growth from 0.15 to 0.055 um, and the DAC deck's kit units read 0.82 of nominal there and 1.21 at ss. With kT/C at the corner's capacitance the margin reads 8.59 dB at ff_hot and 12.78 and 12.17 dB at ss_cold and ss_hot (CI run at b807d45).
+The model's kT/C read the netlist's capacitors at the kit's nominal MIM at every corner, so ktc_margin read 9.45 dB at ff_hot in the CI run at dc550e9. The kit's low-capacitance corner takes the MIM's area capacitance 11% low and its edge growth from 0.15 to 0.055 um, and the DAC deck's kit units read 0.82 of nominal there and 1.21 at ss. With kT/C at the corner's capacitance the model's margin reads 8.59 dB at ff_hot and 12.78 and 12.17 dB at ss_cold and ss_hot (model bench in the CI run at b807d45, block parameters from the extracted g bank and OTA and the other cells as schematics).

@@ -26,7 +26,7 @@ The OTA noise is an estimate from .noise, because ngspice has no periodic noise 
 
 The netlist's capacitors are read at the kit's nominal MIM (2 fF/um² with 0.15 um of edge growth), which sets the ratios at every corner. kT/C takes the absolute capacitance, which moves with the corner: the DAC deck's seven kit units read 1.00 of nominal at tt, 1.21 at ss_cold and ss_hot and 0.82 at ff_hot (mim_scale: the kit units' capacitance from the DAC deck's AC run over the nominal one, in the CI run at b807d45), and every sampled and integrating capacitor of the kT/C term is scaled by that figure.
 
-`trim_table(levels)` runs the calibration loop as the sequencer will: the loop at the DC setting with the input feed-forward on the common mode, the sign comparator alone, one DAC level as its input, 2^16 cycles a code. The search weights each sign bit by the cycles left after it, which is the sum of the running sum of the bits (two accumulators in the sequencer, which is not built yet). From reset x1[n] = −Σ_{k<n}(level + v[k]) and x2[N] = c·Σ_{n=1..N} x1[n], so Σ_k (N − k)·v[k] = −level·N(N + 1)/2 − x2[N]/c, and the weighted average's error is x2[N]/(c·N(N + 1)/2), about 2e-10 of the single-bit step at 2^16 cycles, where the plain mean's is x1[N]/N, up to 2e-5. In the model with a leak of 5e-4 a cycle on both integrators and 1e-4 rms of noise on x1 the weighted average left 1 ppm of level error after gain and offset, the plain mean 18 ppm (offline check, not a bench). Levels are in FS of the single-bit reference, which is 0.25 of the normal-mode DAC levels (the 1.1/0.7 V calibration references against the single-bit DAC's C_in on 1.3/0.5 V).
+`trim_table(levels)` runs the calibration loop as the sequencer will: the loop at the DC setting with the input feed-forward on the common mode, the sign comparator alone, one DAC level as its input, 2^16 cycles a code. The search weights each sign bit by the cycles left after it, which is the sum of the running sum of the bits (two accumulators in the sequencer, which is not built yet). From reset x1[n] = −Σ_{k<n}(level + v[k]) and x2[N] = c·Σ_{n=1..N} x1[n], so Σ_k (N − k)·v[k] = −level·N(N + 1)/2 − x2[N]/c, and the weighted average's error is x2[N]/(c·N(N + 1)/2), about 2e-10 of the single-bit step at 2^16 cycles, where the plain mean's is x1[N]/N, up to 2e-5. In the model with a leak of 5e-4 a cycle on both integrators and 1e-4 rms of noise on x1 the weighted average left 1 ppm of level error after gain and offset, the plain mean 18 ppm (offline runs of the model's calibration loop, not a bench). Levels are in FS of the single-bit reference, which is 0.25 of the normal-mode DAC levels (the 1.1/0.7 V calibration references against the single-bit DAC's C_in on 1.3/0.5 V).
 
 ## Figures
 
@@ -51,7 +51,7 @@ The thresholds come out 0.70 to 0.84 of the nominal (2i − 6)/7 in units of y, 
 
 ## kT/C budget
 
-The first integrator's sampled charge sets the in-band kT/C: its noise enters x1 as the input does. At setting 12 (ff_hot's worst) C_in is 1082 fF, the DAC 7 × 77.3 fF and C_g 1038 fF, so C_in carries 41% of the noise power, the DAC 20% and the g bank 39%; at setting 0 C_g is zero. The second integrator's and the summing node's noise are shaped by the loop and do not count in band. At ff_hot the MIM is 0.82 of nominal, so every kT/C power is 0.86 dB above tt's, and the margin reads 8.59 dB at setting 12 (9.45 dB when the model took nominal capacitance at every corner). Reaching 10 dB there takes 1.41 dB less noise: about 1.38 times the first integrator's capacitors with the same ratios, which slows both integrators' steps by about the same factor (doc/model.md, settling term) while integrator_settling already misses at ss and is met at tt with 1 ns to spare, or a DAC that shares C_in (the DAC's 20% gone, 0.99 dB), which is short of 1.41 dB alone. No design attempt has been run yet.
+The first integrator's sampled charge sets the in-band kT/C: its noise enters x1 as the input does. At setting 12 (ff_hot's worst) C_in is 1082 fF, the DAC 7 × 77.3 fF and C_g 1038 fF (the schematic netlists' MIM at nominal, as the model reads them), so C_in carries 41% of the noise power, the DAC 20% and the g bank 39%; at setting 0 C_g is zero. The second integrator's and the summing node's noise are shaped by the loop and do not count in band. At ff_hot the MIM is 0.82 of nominal, so every kT/C power is 0.86 dB above tt's, and the margin reads 8.59 dB at setting 12 (9.45 dB when the model took nominal capacitance at every corner). Reaching 10 dB there takes 1.41 dB less noise: about 1.38 times the first integrator's capacitors with the same ratios, which slows both integrators' steps by about the same factor (doc/model.md, settling term) while integrator_settling already misses at ss and is met at tt with 1 ns to spare, or a DAC that shares C_in (the DAC's 20% gone, 0.99 dB), which is short of 1.41 dB alone. No design attempt has been run yet.
 
 ## Where the margin goes
 
