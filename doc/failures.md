@@ -133,7 +133,7 @@ The converged runs also show that at ss_cold a comparator's decision does not fo
 
 ## Quantizer thresholds read with the integrators' outputs held stiff
 
-The model's thresholds come from a slow ramp through the summer and the quantizer with x1 and x2 held at the common mode through 100 ohm. In the mod runs of the CI run at dc550e9 (extracted g bank and OTA, the other cells as schematics) the comparators decided 20 of 420 decisions at tt otherwise than those thresholds give for the summing node read in the same cycle, always toward a smaller threshold. One value per comparator separates every decision of the 300 cycles there: comparators 2, 4, 5 and 6 switch between −0.167 and −0.158, 0.163 and 0.168, 0.322 and 0.325, and 0.487 and 0.510 of y, against −0.24, 0.24, 0.44 and 0.68 from the ramp. At ss_cold a comparator's decisions overlap by up to 0.07 of y, so there no single value separates them. The quantizer deck driven cycle by cycle with the transistor run's own first 60 values of y (offline runs with the CI run's header and cells, at tt) reproduced the ramp's decisions with 100 ohm on x1 and x2 (20 of 420 differ from the loop), and nearly the loop's with 2 kohm (14) and 10 kohm (4). As the seven comparators latch, the summing node is kicked by several millivolts (7 mV on a 14 mV node in cycle 3 at tt), and the summer's capacitors carry that kick to x1 and x2; where those are the OTAs' outputs rather than stiff sources, the node settles elsewhere before the latch has decided. Ramp thresholds read with 10 kohm on x1 and x2 are 0.80 to 0.89 of the 100 ohm ones (the ramp reads in steps of 0.04) and took the model's agreement (the mod bench's measure, offline) to 20.0, 56.9, 24.0 and 0.2% at tt, ss_cold, ss_hot and ff_hot, against 38.4, 23.6, 32.9 and 24.1% with the bench's thresholds. A resistor stands in for the OTAs there, so that reading was not put into the model. The fix is a quantizer deck whose x1 and x2 come from the integrators' own OTAs with the clock generator's latch clock, which costs about what a whole-loop cycle costs per ramp step; it is not built yet, and model_agreement stays pending.
+The model's thresholds come from a slow ramp through the summer and the quantizer with x1 and x2 held at the common mode through 100 ohm. In the mod runs of the CI run at dc550e9 (extracted g bank and OTA, the other cells as schematics) the comparators decided 20 of 420 decisions at tt otherwise than those thresholds give for the summing node read in the same cycle, always toward a smaller threshold. One value per comparator separates every decision of the 300 cycles there: comparators 2, 4, 5 and 6 switch between −0.167 and −0.158, 0.163 and 0.168, 0.322 and 0.325, and 0.487 and 0.510 of y, against −0.24, 0.24, 0.44 and 0.68 from the ramp. At ss_cold a comparator's decisions overlap by up to 0.07 of y, so there no single value separates them. The quantizer deck driven cycle by cycle with the transistor run's own first 60 values of y (offline runs with the CI run's header and cells, at tt) reproduced the ramp's decisions with 100 ohm on x1 and x2 (20 of 420 differ from the loop), and nearly the loop's with 2 kohm (14) and 10 kohm (4). As the seven comparators latch, the summing node is kicked by several millivolts (7 mV on a 14 mV node in cycle 3 at tt), and the summer's capacitors carry that kick to x1 and x2; where those are the OTAs' outputs rather than stiff sources, the node settles elsewhere before the latch has decided. Ramp thresholds read with 10 kohm on x1 and x2 are 0.80 to 0.89 of the 100 ohm ones (the ramp reads in steps of 0.04) and took the model's agreement (the mod bench's measure, offline) to 20.0, 56.9, 24.0 and 0.2% at tt, ss_cold, ss_hot and ff_hot, against 38.4, 23.6, 32.9 and 24.1% with the bench's thresholds. A resistor stands in for the OTAs there, so that reading was not put into the model. Counting C_i1's 54 fF fringe in the model's ratios, the other suspect, took the agreement to 42.0, 36.1, 44.0 and 28.3% (offline, the same transistor runs), so the scale of x1 is not the cause, and it was not kept either. The fix is a quantizer deck whose x1 and x2 come from the integrators' own OTAs with the clock generator's latch clock, which costs about what a whole-loop cycle costs per ramp step; it is not built yet, and model_agreement stays pending.
 
 ## Trim table limited by the sign bit's plain mean
 
@@ -142,3 +142,7 @@ The trim search first took each code's level as the plain mean of the sign bit o
 ## kT/C taken at nominal capacitance at every corner
 
 The model's kT/C read the netlist's capacitors at the kit's nominal MIM at every corner, so ktc_margin read 9.45 dB at ff_hot in the CI run at dc550e9. The kit's low-capacitance corner takes the MIM's area capacitance 11% low and its edge growth from 0.15 to 0.055 um, and the DAC deck's kit units read 0.82 of nominal there and 1.21 at ss. With kT/C at the corner's capacitance the model's margin reads 8.59 dB at ff_hot and 12.78 and 12.17 dB at ss_cold and ss_hot (model bench in the CI run at b807d45, block parameters from the extracted g bank and OTA and the other cells as schematics).
+
+## The calibration row moved with its run's length
+
+When the calibration run was halved to 12 cycles a calcode to save CI time, its q3 row of the project's own went from 0.1 to 0.2 FS, because two bounded loops' plain means differ by up to 2.5/N and a `signoff sim` run at ss_hot read 0.167. That eased a gate. The comparison now takes the sequencer's weighted average, whose bound at 12 cycles is about 0.05; the same runs read 0, 0, 0.026 and 0, and the row is back at 0.1 (CI run at b807d45, schematic cells with the extracted g bank and OTA). A crossed q3 still reads about 1.25.
