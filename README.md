@@ -147,7 +147,7 @@ Wall time of one run of each bench in the `.ci/run` above, read from its run fol
 | code_change, Gear 2 ns | review | 2 | 8.0 to 8.4 min |
 | int1_settle | bank_g | 4 | 8.6 to 9.1 min |
 
-The whole `.ci/run` at b807d45 took 89.6 minutes of wall time and 669 CPU-minutes (40,160 s of user time of every process it started, from `/usr/bin/time`), in a clean clone with an empty HOME. The models configuration starts first, with the short configurations one after another beside it; its spec runs took 84 minutes and its model fault, which sndr_worst caught, 4.8 minutes after them. The slowest whole-modulator run (ss_cold) set the time: 80.8 minutes from the start. A second whole `.ci/run` at 9a43345, after a change that only joined two readers of the model's block outputs, gave the same figures in 96.3 minutes of wall time and 719 CPU-minutes, the machine being shared as before. The run at dc550e9, with the short configurations first, the 24-cycle calibration run and the same model fault, took 133 minutes and 878 CPU-minutes; its whole-modulator runs took 86 to 101 minutes each with more runs sharing the cores.
+The whole `.ci/run` at b807d45 took 89.6 minutes of wall time and 669 CPU-minutes (40,160 s of user time of every process it started, from `/usr/bin/time`), in a clean clone with an empty HOME. The models configuration starts first, with the short configurations one after another beside it; its spec runs took 84 minutes and its model fault, which sndr_worst caught, 4.8 minutes after them. The slowest whole-modulator run (ss_cold) set the time: 80.8 minutes from the start. A second whole `.ci/run` at 9a43345, after a change that only joined two readers of the model's block outputs, gave the same figures in 96.3 minutes of wall time and 719 CPU-minutes. The run at dc550e9, with the short configurations first, the 24-cycle calibration run and the same model fault, took 133 minutes and 878 CPU-minutes; its whole-modulator runs took 86 to 101 minutes each with more runs sharing the cores.
 
 The whole-loop decks on Gear at 2 ns take 1.6 to 1.7 times their trapezoidal time (each 300-cycle run about 80 CPU-minutes against 44 to 52 minutes), because Gear's truncation error places more points on the same edges. With the model, trim and calibration benches added, the run set is now about 670 CPU-minutes, so CI can land only on 8 cores, with about 30 minutes to spare there. The clock generator's 98 devices that never switch after the release (design review E6) are the next cut, and they are not taken out yet.
 
