@@ -209,3 +209,10 @@ findings E1 to E6 are taken with the work on the slow corners.
      - mod_bubbles, mod_hi_bubbles and wake_bubbles in signoff/nepsdm.toml,
        code_change_bubbles in signoff/review.toml, and the calibration run's
        count, each held at zero
+   * - E8
+     - q's latest delay after the falling edge was stated without its
+       condition: decisions within 1/8 LSB of a threshold resolve later.
+     - misleads users
+     - Documents bound the figure to such decisions; q is captured on the
+       rising edge.
+     - q_delay's label

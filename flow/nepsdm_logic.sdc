@@ -1,8 +1,11 @@
 # Q ARRIVAL FROM THE CORE
 # From the q timing testbench at tt, ss_cold, ss_hot and ff_hot (schematic),
-# whose rows q_delay and q_hold hold these bounds: decisions reach q 1.68 to
-# 3.53 ns after the falling edge, and q[3] changes 1.11 to 1.97 ns after the
-# rising edge that releases the core, in that cycle's phase 1.
+# whose rows q_delay and q_hold hold these bounds: decisions at least 1/8 LSB
+# from a threshold reach q 1.68 to 3.53 ns after the falling edge, and q[3]
+# changes 1.11 to 1.97 ns after the rising edge that releases the core, in
+# that cycle's phase 1. A decision nearer a threshold resolves later and can
+# pass the 4.0 ns below at the slow corners; the setup slack on q, about
+# 45 ns, covers it.
 set q_after_fall_max 4.0            ;# ns after the falling clk edge
 set q_after_rise_min 1.0            ;# ns after the rising clk edge
 

@@ -75,7 +75,7 @@ The project's own rows, from the same run (signoff/review.toml, and the bubble a
 | cal_integrator1_swing (V) | ≤ 1.4 | 1.056, 1.049, 1.044, 1.050 at tt, ss_cold, ss_hot, ff_hot | met |
 | cal_integrator2_swing (V) | ≤ 0.6 | 0.462, 0.478, 0.478, 0.484 | met |
 | cal_q3_mean, the sequencer's weighted average (FS) | ≤ 0.1 | 0, 0, 0.026, 0 | met |
-| q_delay, latest q after the falling clk edge (ns) | ≤ 4.0 | 2.51, 3.37, 3.53, 2.03 at tt, ss_cold, ss_hot, ff_hot | met |
+| q_delay, latest q after the falling clk edge, decisions at least 1/8 LSB from a threshold (ns) | ≤ 4.0 | 2.51, 3.37, 3.53, 2.03 at tt, ss_cold, ss_hot, ff_hot | met |
 | q_hold, earliest q change after a rising clk edge (ns) | ≥ 1.0 | 1.47, 52.9, 1.97, 1.11 | met |
 | q_stray, q changes outside their windows | 0 | 0 at every corner | met |
 

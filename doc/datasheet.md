@@ -96,7 +96,9 @@ The comparators latch as phase 1 ends, on the falling clk edge, and q holds each
 | earliest change after a rising edge (ns) | 1.47 | 52.9 | 1.97 | 1.11 |
 | core reset falls after rst (rising edges) | 1 | 1 | 1 | 1 |
 
-The changes 1.1 to 2.0 ns after a rising edge are q[3]'s alone, in phase 1 of the first cycle after the core's release: the sign latch takes the comparator's last decision in reset, which its offset sets (doc/failures.md). No DAC reads q in phase 1, and the logic uses q from the second capture after the release on. The logic's flow takes q's input delay as at most 4.0 ns after the falling edge and at least 1.0 ns after the rising edge, and the project's rows q_delay and q_hold hold those bounds at every corner.
+These figures hold for decisions at least 1/8 LSB from a threshold. A decision nearer a threshold takes longer to resolve and can come after 4.0 ns at the slow corners, so q is captured on the rising edge, as the logic does.
+
+The changes 1.1 to 2.0 ns after a rising edge are q[3]'s alone, in phase 1 of the first cycle after the core's release: the sign latch takes the comparator's last decision in reset, which its offset sets (doc/failures.md). No DAC reads q in phase 1, and the logic uses q from the second capture after the release on. The logic's flow takes q's input delay as at most 4.0 ns after the falling edge and at least 1.0 ns after the rising edge, and the project's rows q_delay and q_hold hold those bounds at every corner for decisions at least 1/8 LSB from a threshold.
 
 ## Logic implementation
 
@@ -147,7 +149,7 @@ The figures come from the `.ci/run` at b807d45 in a clean clone with an empty HO
 | ktc_margin, at 85 C (dB) | ≥ 10 | 10.8 | 12.8 | 12.2 | 8.59 | model | pending |
 | trim_levels, 20 draws at tt (% FS) | ≤ 0.02 | 0.0011 to 0.0052 | | | | transistors and model | met |
 | trim_sndr, 20 draws at tt (dB) | ≤ 1 | 0.010 to 1.07 | | | | model | pending |
-| q_delay, project row (ns) | ≤ 4.0 | 2.51 | 3.37 | 3.53 | 2.03 | schematic (qtime) | met |
+| q_delay, latest q after the falling clk edge, decisions at least 1/8 LSB from a threshold (ns) | ≤ 4.0 | 2.51 | 3.37 | 3.53 | 2.03 | schematic (qtime) | met |
 | q_hold, project row (ns) | ≥ 1.0 | 1.47 | 52.9 | 1.97 | 1.11 | schematic (qtime) | met |
 | logic_bench (errors) | 0 | 0 | | | | RTL in Icarus (seq) | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | | RTL in Icarus (seq) | met |
