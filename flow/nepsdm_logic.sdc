@@ -4,8 +4,8 @@
 # from a threshold reach q 1.68 to 3.53 ns after the falling edge, and q[3]
 # changes 1.11 to 1.97 ns after the rising edge that releases the core, in
 # that cycle's phase 1. A decision nearer a threshold resolves later and can
-# pass the 4.0 ns below at the slow corners; the setup slack on q, about
-# 45 ns, covers it.
+# pass the 4.0 ns below at the slow corners; the flow's worst setup slack,
+# 45.5 ns at the slow corner in the CI run at de945e9, covers it.
 set q_after_fall_max 4.0            ;# ns after the falling clk edge
 set q_after_rise_min 1.0            ;# ns after the rising clk edge
 
